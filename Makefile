@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/reeva.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PROCESSES := tt ss ff
 CORNER ?= tt
 TEMP ?=
 SEED ?= 1
@@ -38,8 +39,13 @@ $(COSIM): rtl/reeva_ctrl.sv rtl/reeva_ctrl_cosim.sv
 	cp build/cosim/reeva_ctrl_cosim.so $@
 
 # SIMULATION
+# CORNER takes a corner or a process. A process runs at its corners' supply
+# (ss at 3.0 V, ff at 3.6 V, with their passives) and at TEMP, by default 27 C.
+SIM_CORNER := $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER)))
+SIM_TEMP := $(if $(TEMP),$(TEMP),$(if $(filter ss ff,$(CORNER)),27))
+
 check-args:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown CORNER '$(CORNER)'; use one of: $(CORNERS)"; exit 2;; esac
+	@case " $(CORNERS) $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "error: unknown CORNER '$(CORNER)'; use a corner ($(CORNERS)) or a process ($(PROCESSES))"; exit 2;; esac
 	@[[ "$(SEED)" =~ ^[0-9]+$$ ]] || { echo "error: SEED must be a whole number, not '$(SEED)'"; exit 2; }
 	@[[ -z "$(TEMP)" || "$(TEMP)" =~ ^-?[0-9]+(\.[0-9]+)?$$ ]] || { echo "error: TEMP must be a number in C, not '$(TEMP)'"; exit 2; }
 
@@ -50,7 +56,7 @@ typ: all
 # calibration runs two samples, the first drawn from SEED.
 cal: check-args all
 	@echo "note: signoff sim runs mismatch samples two or more at a time: two calibrations, drawn from seed $(SEED)"
-	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 2 --seed $(SEED) $(if $(TEMP),--at temp=$(TEMP)) -j $(JOBS)
+	signoff sim $(CONFIG) cal --corner $(SIM_CORNER) --samples 2 --seed $(SEED) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) -j $(JOBS)
 
 corners: all
 	signoff sim $(CONFIG) readout cal trim gain stab settle noise power startup --corner $(shell echo $(CORNERS) | tr ' ' ',') --samples 0 -j $(JOBS)

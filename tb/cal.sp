@@ -3,51 +3,9 @@ Reeva calibration: pre-trim read, calibration through the logic, read at the fin
 .include ../spice/column.sp
 .include pixel.sp
 
-* SUPPLIES AND REFERENCE
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Iref vdda iref 10u
-
-* CLOCK AND CONTROLS
-* rst_n is released 50 ns from any clock edge, away from the bridges' delays.
-Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n)
-Rclk clk_src clk 50
-Vrstn rstn 0 PWL(0 0 3.65u 0 3.651u {vddd})
-Vcolrst colrst 0 0
-Vread readreq 0 PWL(0 {vddd} 1.95u {vddd} 1.951u 0 15.45u 0 15.451u {vddd})
-
 * PIXEL AND REFERENCE LINES
 Vfd fd 0 2.6
 Vfdr fdr 0 2.6
-Vpix vpix 0 {vdd}
-Xpix fd vpix pix vpix 0 pixel
-Xref fdr vpix ref vpix 0 pixel
 
-* COLUMN AND LOAD
-Xcol pix ref outp outn iref dec clk s1 s2 s3 lclk cmsel u5 u4 u3 u2 u1 u0 half
-+ vdda vddd 0 column
-Cloadp outp 0 2p
-Cloadn outn 0 2p
-
-* BLEED PATHS
-.include bleed_start.sp
-
-* LOGIC
-.include logic.sp
-
-.control
-set num_threads=1
-save outp outn caldone u5 u4 u3 u2 u1 u0
-tran 5n 17.4u
-meas tran tdone when v(caldone)=0.6 rise=1
-let t_cal_us = (tdone - 3.651u)*1e6
-let code = 32*(v(u5)[length(time)-1] gt 0.6) + 16*(v(u4)[length(time)-1] gt 0.6) + 8*(v(u3)[length(time)-1] gt 0.6) + 4*(v(u2)[length(time)-1] gt 0.6) + 2*(v(u1)[length(time)-1] gt 0.6) + (v(u0)[length(time)-1] gt 0.6) - 32
-print t_cal_us code
-
-* offsets are read by meas/offset.py
-let vod = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata cal.dat vod
-.endc
+.include cal_sequence.sp
 .end

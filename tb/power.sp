@@ -62,7 +62,7 @@ Rbn outn bn 1e9 noisy=0
 .control
 set num_threads=1
 save vdda vddd vdda#branch vddd#branch
-tran 1n 6.05u
+tran 5n 6.05u
 meas tran ia avg vdda#branch from=0.05u to=6.05u
 meas tran id avg vddd#branch from=0.05u to=6.05u
 let i_vdda_ua = -1e6*ia

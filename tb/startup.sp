@@ -41,7 +41,7 @@ Cloadn outn 0 2p
 .control
 set num_threads=1
 save outp outn xcol.cmfb xcol.vbtail xcol.vbbn xcol.vbbp xcol.vbdac xcol.vbcm xcol.vcm_in xcol.vrefn xcol.vrefp xcol.vocm xcol.xl xcol.xr xcol.xota.yl xcol.xota.yr xcol.xota.gnl xcol.xota.gnr xcol.xota.gpl xcol.xota.gpr
-tran 2n 12u uic
+tran 5n 12u uic
 let outcm = (v(outp) + v(outn))/2
 let cmfb = v(xcol.cmfb)
 let vbtail = v(xcol.vbtail)
