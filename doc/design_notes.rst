@@ -110,3 +110,48 @@ any of nineteen watched nodes is more than 10 mV from its average over the last
 200 ns, and keeps the lock-up bands as a check that the run ended started. At tt
 the output common mode is the slowest, 7.1 us (schematic; signoff sim of startup
 at tt).
+
+Time points of the logic-driven benches
+---------------------------------------
+
+A cal run cost 5.5 CPU minutes at tt, most of it in the 10 ns after each clock
+edge, where the median step was 20 ps. ngspice lowers trtol from 7 to 1 when
+XSPICE devices are present (it says "Reducing trtol to 1 for xspice 'A' devices"),
+and `.option trtol` does not undo it. The cal, cal_step and readout decks now set
+`xtrtol=7` in their control section, which restores the default, take reltol at
+its default of 1e-3 in place of the project's 1e-4, and limit the step to 25 ns
+in place of 5 ns between edges. The other benches keep reltol at 1e-4.
+
+We ran the decks that `signoff sim signoff/reeva.toml cal --corner tt --samples 2
+--seed 6` wrote (mismatch samples 60001 and 60002) by hand with each change
+added in turn (schematic, 2026-12-25, beside other simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - accepted time points
+     - CPU seconds (sample 60001)
+     - offset after calibration, 60001 / 60002
+   * - before (trtol 1, reltol 1e-4, 5 ns)
+     - not counted
+     - 414 (mean of the two)
+     - 0.1437 / 0.1724 mV
+   * - xtrtol 7
+     - 23,690
+     - 230
+     - 0.1436 / 0.1725 mV
+   * - and reltol 1e-3
+     - 11,334
+     - 137
+     - 0.1432 / 0.1728 mV
+   * - and 25 ns step limit
+     - 9,405
+     - 101
+     - 0.1434 / 0.1725 mV
+
+Every run ended on the same codes (1 and -2) with t_cal at 11.552 us, and the
+offsets moved by 0.4 uV at most, against a limit of 0.5 mV and a code step of
+0.41 mV. We also tried releasing rst_n six clocks earlier. The output common mode
+was then still 190 mV below vocm at the release, after the read at vcm_in, and the
+offsets moved by 1.4 uV, so the reset keeps its eight clocks.
