@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete failing
 case, and the plan was changed before the first circuit was drawn. No limit was
-eased. A second reading of the plan later added finding 9. Figures in the failing
-cases of findings 1 to 8 are the review's estimates from the plan's budgets, not
-simulations; figures in the fix and coverage columns name their runs.
+eased. Figures in the failing cases of findings 1 to 8 are the review's estimates
+from the plan's budgets, not simulations; figures in the fix and coverage columns
+name their runs. A later reading of the plan added case A, and two later reviews
+added findings 9 to 25 (below).
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +92,20 @@ simulations; figures in the fix and coverage columns name their runs.
        CORNER=ss_cold TEMP=-20 SEED=7 JOBS=1``, two samples in 10 min 40 s,
        beside six other ngspice runs).
      - CI wall time in the README
-   * - 9
+
+Case added while building
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
      - A pixel or reference step during calibration, and no bench that moves
        either line then. S1 ties both inputs to vcm_in through its
        on-resistance, so a line step gives a differential input for a few ns

@@ -61,8 +61,13 @@ Rbn outn bn 1e9 noisy=0
 
 .control
 set num_threads=1
+
+* TOLERANCES
+* reltol at its default and a 25 ns step limit between clock edges, as in the
+* logic-driven benches
+option reltol=1e-3
 save vdda vddd vdda#branch vddd#branch
-tran 5n 6.05u
+tran 5n 6.05u 0 25n
 meas tran ia avg vdda#branch from=0.05u to=6.05u
 meas tran id avg vddd#branch from=0.05u to=6.05u
 let i_vdda_ua = -1e6*ia
