@@ -12,10 +12,12 @@ CELLS := ota boost_n boost_p cmfb clkgen trim_dac latch lvlshift tgate bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/reeva_ctrl_cosim.so
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := build/layout/ota.gds
 
-.PHONY: all netlists cosim typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args
+.PHONY: all netlists cosim gds typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args
 
-all: netlists cosim
+all: netlists cosim gds
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -24,6 +26,20 @@ build/xschem/%.spice: design/%.sch design/*.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd design && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch >/dev/null
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
+
+# The ota's netlist holds its boosters' subcircuits.
+build/xschem/ota.spice: design/boost_n.sch design/boost_p.sch
+
+# LAYOUT
+# The drawn ota core: Magic in batch places the kit's generators from layout/ota.tcl.
+gds: $(GDS)
+
+$(GDS): layout/ota.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/ota.tmp.gds
+	OUT=build/layout/ota.tmp.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
+	@grep -q '^WROTE' build/layout/ota.log && test -s build/layout/ota.tmp.gds || { echo "error: Magic wrote no GDS, see build/layout/ota.log"; exit 1; }
+	mv build/layout/ota.tmp.gds $@
 
 # LOGIC
 cosim: $(COSIM)
@@ -67,9 +83,17 @@ signoff: all
 
 test: meas-test signoff
 
+# DRC and LVS of the drawn core, then its extraction (capacitance only) and the benches
+# that use the ota, on the extraction. meas/stab.py breaks the boost loops at the cascode
+# gates, so stab runs on the flat extraction too.
+layout: netlists gds
+	signoff run signoff/ota.toml --only drc,lvs; rc=$$?; python3 layout/report.py ota; exit $$rc
+
+pex: check-args all
+	signoff extract signoff/reeva.toml ota
+	signoff sim $(CONFIG) gain settle trim noise stab --corner $(CORNER) -j $(JOBS)
+
 # NOT BUILT YET
-layout pex:
-	@echo "error: the drawn OTA core (Magic layout, DRC, LVS, extraction) is not built yet"; exit 1
 
 model cal-yield:
 	@echo "error: the Python model and the modelled calibration yield are not built yet"; exit 1

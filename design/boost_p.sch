@@ -32,15 +32,20 @@ C {lab_pin.sym} 270 230 0 1 {name=l18 lab=vssa}
 C {lab_pin.sym} 230 200 0 0 {name=l19 lab=vb}
 C {lab_pin.sym} 270 200 0 1 {name=l20 lab=vssa}
 T {4 uA, 0.4 of the 10u/2u bias diode} 290 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 0 0 0 {name=Cw1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 650 -30 0 1 {name=l21 lab=out}
-C {lab_pin.sym} 650 30 0 1 {name=l22 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 650 200 0 0 {name=Cw2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 650 170 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 650 230 0 1 {name=l24 lab=vssa}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 -180 0 0 {name=p2 lab=ref}
 C {opin.sym} -200 -160 0 0 {name=p3 lab=out}
 C {ipin.sym} -200 -140 0 0 {name=p4 lab=vb}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 0 0 0 {name=MD1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 -30 0 1 {name=l30 lab=mirror}
+C {lab_pin.sym} 670 30 0 1 {name=l31 lab=vssa}
+C {lab_pin.sym} 630 0 0 0 {name=l32 lab=vssa}
+C {lab_pin.sym} 670 0 0 1 {name=l33 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 0 0 0 {name=MD2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 -30 0 1 {name=l34 lab=mirror}
+C {lab_pin.sym} 770 30 0 1 {name=l35 lab=vssa}
+C {lab_pin.sym} 730 0 0 0 {name=l36 lab=vssa}
+C {lab_pin.sym} 770 0 0 1 {name=l37 lab=vssa}
+T {end dummies of the pair strip, as drawn: gate and outer side on vssa, inner side on mirror} 640 -60 0 0 0.2 0.2 {}

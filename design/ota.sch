@@ -93,40 +93,6 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1
 C {lab_pin.sym} 1500 -230 0 1 {name=l63 lab=gpr}
 C {lab_pin.sym} 1500 -170 0 1 {name=l64 lab=vdda}
 T {150 fF sets the boost_p crossover near 35 MHz} 1380 -280 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1380 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 1 {name=l65 lab=outp}
-C {lab_pin.sym} 1400 130 0 1 {name=l66 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 1 {name=l67 lab=outn}
-C {lab_pin.sym} 1500 130 0 1 {name=l68 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1600 100 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 70 0 1 {name=l69 lab=xl}
-C {lab_pin.sym} 1600 130 0 1 {name=l70 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1700 100 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 70 0 1 {name=l71 lab=xr}
-C {lab_pin.sym} 1700 130 0 1 {name=l72 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1800 100 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 70 0 1 {name=l73 lab=yl}
-C {lab_pin.sym} 1800 130 0 1 {name=l74 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1900 100 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 70 0 1 {name=l75 lab=yr}
-C {lab_pin.sym} 1900 130 0 1 {name=l76 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=Cw7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 1 {name=l77 lab=gnl}
-C {lab_pin.sym} 1400 280 0 1 {name=l78 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1500 250 0 0 {name=Cw8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 220 0 1 {name=l79 lab=gnr}
-C {lab_pin.sym} 1500 280 0 1 {name=l80 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1600 250 0 0 {name=Cw9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 220 0 1 {name=l81 lab=gpl}
-C {lab_pin.sym} 1600 280 0 1 {name=l82 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1700 250 0 0 {name=Cw10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 220 0 1 {name=l83 lab=gpr}
-C {lab_pin.sym} 1700 280 0 1 {name=l84 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=Cw11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 220 0 1 {name=l85 lab=tail}
-C {lab_pin.sym} 1800 280 0 1 {name=l86 lab=vssa}
 C {ipin.sym} -200 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -580 0 0 {name=p2 lab=inn}
 C {opin.sym} -200 -560 0 0 {name=p3 lab=outp}
@@ -141,3 +107,58 @@ C {ipin.sym} -200 -400 0 0 {name=p11 lab=vrefn}
 C {ipin.sym} -200 -380 0 0 {name=p12 lab=vrefp}
 C {iopin.sym} -200 -360 0 0 {name=p13 lab=vdda}
 C {iopin.sym} -200 -340 0 0 {name=p14 lab=vssa}
+T {DUMMIES, AS DRAWN} 1400 20 0 0 0.2 0.2 {}
+T {end fingers of the pair and cascode rows: gate and outer side on vssa, inner side shares xl or xr} 1400 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 150 0 0 {name=MD1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 120 0 1 {name=l100 lab=xl}
+C {lab_pin.sym} 1420 180 0 1 {name=l101 lab=vssa}
+C {lab_pin.sym} 1380 150 0 0 {name=l102 lab=vssa}
+C {lab_pin.sym} 1420 150 0 1 {name=l103 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=MD2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 1 {name=l104 lab=xl}
+C {lab_pin.sym} 1520 180 0 1 {name=l105 lab=vssa}
+C {lab_pin.sym} 1480 150 0 0 {name=l106 lab=vssa}
+C {lab_pin.sym} 1520 150 0 1 {name=l107 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 150 0 0 {name=MD3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 120 0 1 {name=l108 lab=xr}
+C {lab_pin.sym} 1620 180 0 1 {name=l109 lab=vssa}
+C {lab_pin.sym} 1580 150 0 0 {name=l110 lab=vssa}
+C {lab_pin.sym} 1620 150 0 1 {name=l111 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 150 0 0 {name=MD4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 120 0 1 {name=l112 lab=xr}
+C {lab_pin.sym} 1720 180 0 1 {name=l113 lab=vssa}
+C {lab_pin.sym} 1680 150 0 0 {name=l114 lab=vssa}
+C {lab_pin.sym} 1720 150 0 1 {name=l115 lab=vssa}
+T {pair rows P1 and P2, 10/1 um like the pair fingers} 1800 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=MD5 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 1 {name=l116 lab=xl}
+C {lab_pin.sym} 1420 330 0 1 {name=l117 lab=vssa}
+C {lab_pin.sym} 1380 300 0 0 {name=l118 lab=vssa}
+C {lab_pin.sym} 1420 300 0 1 {name=l119 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MD6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l120 lab=xr}
+C {lab_pin.sym} 1520 330 0 1 {name=l121 lab=vssa}
+C {lab_pin.sym} 1480 300 0 0 {name=l122 lab=vssa}
+C {lab_pin.sym} 1520 300 0 1 {name=l123 lab=vssa}
+T {cascode row, 10/1 um like the cascode fingers} 1600 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 450 0 0 {name=MD7 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 420 0 1 {name=l124 lab=vdda}
+C {lab_pin.sym} 1420 480 0 1 {name=l125 lab=yl}
+C {lab_pin.sym} 1380 450 0 0 {name=l126 lab=vdda}
+C {lab_pin.sym} 1420 450 0 1 {name=l127 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 450 0 0 {name=MD8 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 1 {name=l128 lab=vdda}
+C {lab_pin.sym} 1520 480 0 1 {name=l129 lab=yl}
+C {lab_pin.sym} 1480 450 0 0 {name=l130 lab=vdda}
+C {lab_pin.sym} 1520 450 0 1 {name=l131 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 450 0 0 {name=MD9 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 420 0 1 {name=l132 lab=vdda}
+C {lab_pin.sym} 1620 480 0 1 {name=l133 lab=yr}
+C {lab_pin.sym} 1580 450 0 0 {name=l134 lab=vdda}
+C {lab_pin.sym} 1620 450 0 1 {name=l135 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 450 0 0 {name=MD10 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 420 0 1 {name=l136 lab=vdda}
+C {lab_pin.sym} 1720 480 0 1 {name=l137 lab=yr}
+C {lab_pin.sym} 1680 450 0 0 {name=l138 lab=vdda}
+C {lab_pin.sym} 1720 450 0 1 {name=l139 lab=vdda}
+T {load rows L1 and L2: gate and outer side on vdda, inner side shares yl or yr} 1800 420 0 0 0.2 0.2 {}
