@@ -1,10 +1,3 @@
-# Reeva OTA core with its four boosters, drawn in Magic from the kit's own device
-# generators (sg13g2::sg13_hv_nmos, sg13_hv_pmos, cap_cmim, guard_ring and the via
-# procedures) at fixed coordinates, with the straps between them drawn here.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/ota.tcl            (OUT = GDS to write, default build/layout/ota.gds)
-#
 # Layers: the generators put Metal1 and a Metal2 stripe on every diffusion contact and
 # a Metal2 pad on every gate contact. Here Metal3 runs across the rows (buses and gate
 # straps), Metal4 runs up and down (trunks, outside the rings), Metal5 crosses the core
@@ -19,7 +12,7 @@ namespace eval ota {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 }
 
-# ---------------------------------------------------------------- primitives
+# PRIMITIVES
 proc ota::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc ota::u {v} { return "[format %.3f [ota::snap $v]]um" }
 proc ota::box4 {x0 y0 x1 y1} {
@@ -50,7 +43,7 @@ proc ota::label_on {net layer x y} {
     label $net c $layer
 }
 
-# ---------------------------------------------------------------- devices
+# DEVICES
 # island NAME KIND XC0 CY W L NETS GATES
 # One call of the kit's generator: nf = [llength GATES] fingers of W/L (um), diffusion
 # contact 0 centred at XC0, the row centred at CY. NETS names each diffusion contact
@@ -124,7 +117,7 @@ proc ota::pair_of {lname rname kind xc0 cy w l nets gates {rnets {}} {rgates {}}
     island $rname $kind $xr0 $cy $w $l $rnets $rgates
 }
 
-# ---------------------------------------------------------------- straps
+# STRAPS
 # bus NET Y X0 X1 [HW]: a Metal3 bus, with a Via2 on every stripe of NET that it crosses
 # in the islands of the list ISL.
 proc ota::bus {net y x0 x1 isl {hw 0.5}} {
@@ -282,7 +275,7 @@ proc ota::ringbox {isl dy} {
     return [list [- [lindex $xs 0] 1.35] [- $cy $dy] [+ [lindex $xs end] 1.35] [+ $cy $dy]]
 }
 
-# ================================================================ the core
+# THE CORE
 cellname create ota
 load ota
 namespace eval ota {
@@ -293,7 +286,7 @@ namespace eval ota {
     foreach n {xl inp vbtail outn gnl yl gpl} { set X([swap $n],r) [- 0 $X($n)] }
     set X(vbtail,r) [- 0 $X(vbtail)]
 
-    # ------------------------------------------------ input pair and tail, rows P1 P2
+    # INPUT PAIR AND TAIL
     # Each row is D A B B A | B A A B D (A = M1 on inp, B = M2 on inn, one dummy at
     # each end), the second row with A and B swapped, so that the pair is common
     # centroid in both directions and the mirror maps M1 onto M2. The tail M0 is split
@@ -309,7 +302,7 @@ namespace eval ota {
         pair_of ${row}l ${row}r nmos -7.5 $y 10 1 $nets $gates
         pair_of ${row}t0l ${row}t0r nmos -12.26 $y 10 2 {vssa tail vssa} {vbtail vbtail}
     }
-    # ------------------------------------------------ NMOS cascodes, row C
+    # NMOS CASCODES
     # Units of two fingers on one drain: D A | B B | A || B | A A | B D, where A = M3
     # (outn, source xl, gate gnl) and B = M4; the mirror maps M3 onto M4.
     set yC 24.8
@@ -321,7 +314,7 @@ namespace eval ota {
     set rN [list -16.72 -6.52 16.72 31.32]
     ring p {*}$rN
 
-    # ------------------------------------------------ pair and tail straps
+    # PAIR AND TAIL STRAPS
     foreach row {P1 P2} {
         set y [expr {$row eq "P1" ? $yP1 : $yP2}]
         set isl [list ${row}t0l ${row}l ${row}r ${row}t0r]
@@ -330,6 +323,8 @@ namespace eval ota {
         stack13 -16.72 [- $y 3.75] ; stack13 16.72 [- $y 3.75]
         tie ${row}t0l 0 -16.72 ; tie ${row}t0r 2 16.72
         tobus tail [+ $y 3.75] $X(tail) $isl
+        # xl and xr both cross the axis on Metal3, so they run 2.5 um apart in y and
+        # are images of each other in length only; likewise inp and inn, outp and outn
         tobus xl [+ $y 1.25] $X(xl) $isl
         tobus xr [- $y 1.25] $X(xr,r) $isl
         tostrap inp t $X(inp) [list ${row}l ${row}r]
@@ -337,7 +332,7 @@ namespace eval ota {
         tostrap vbtail b $X(vbtail) [list ${row}t0l]
         tostrap vbtail t $X(vbtail,r) [list ${row}t0r]
     }
-    # ------------------------------------------------ cascode straps
+    # CASCODE STRAPS
     set isl {Cal Cbl Ccl Ccr Cbr Car}
     tobus outn [+ $yC 3.75] $X(outn) $isl
     tobus xl [+ $yC 1.25] $X(xl) $isl
@@ -348,7 +343,7 @@ namespace eval ota {
     tie Cal 0 -16.72 ; tie Car 3 16.72
 }
 namespace eval ota {
-    # ------------------------------------------------ PMOS cascodes, rows Q1 Q2
+    # PMOS CASCODES
     # M5 and M6 have their bodies on their own sources, so each is split in two halves
     # of four fingers, each half in its own n-well tied by its n+ ring to its source.
     # The halves form a cross-quad: M5 M6 over M6 M5 (rows Q2 over Q1), common
@@ -378,7 +373,7 @@ namespace eval ota {
     tobus outn [- $yQ2 3.0] $X(outn) {Q2r}
     tostrap gpl b $X(gpl) {Q2r}
 
-    # ------------------------------------------------ PMOS loads, rows L1 L2
+    # PMOS LOADS
     # One n-well on vdda; like the pair: D A B B A | B A A B D with A = M7 (drain yl),
     # B = M8 (drain yr), the second row swapped. Every gate is on cmfb.
     set yL1 73.0 ; set yL2 85.4
@@ -406,7 +401,7 @@ proc ota::xt {n} {
     return $X([swap $n],r)
 }
 namespace eval ota {
-    # ------------------------------------------------ boosters
+    # BOOSTERS
     # Left: boost_n x1 (senses xl, drives gnl) and boost_p x3 (senses yl, drives gpl);
     # right: their images x2 and x4. Trunks of the booster nets and of the supplies:
     set X(vssa) -27.0 ; set X(vdda) -28.0 ; set X(vrefn) -29.0 ; set X(vrefp) -30.0
@@ -503,7 +498,7 @@ namespace eval ota {
     }
 }
 namespace eval ota {
-    # ------------------------------------------------ compensation C1 C2
+    # COMPENSATION
     # 10 x 10 um cap_cmim (150 fF) beside the boost_p outputs: top plate (TopMetal1)
     # on gpl or gpr through a TopVia1 beside the plate, bottom plate (Metal5) on vdda.
     set yCap 73.0
@@ -531,7 +526,7 @@ namespace eval ota {
         rect m5 $xc [- $yb 0.25] [+ [xt vdda] [* $s 0.3]] [+ $yb 0.25]
         conn vdda [xt vdda] $yb 4
 
-        # ------------------------------------------------ supplies of the core rings
+        # SUPPLIES OF THE CORE RINGS
         stack13 [* $s [lindex $rN 0]] [lindex $rN 3]
         rect m3 [* $s [lindex $rN 0]] [- [lindex $rN 3] 0.25] [- [xt vssa] [* $s 0.3]] [+ [lindex $rN 3] 0.25]
         conn vssa [xt vssa] [lindex $rN 3]
@@ -539,7 +534,7 @@ namespace eval ota {
         rect m3 [* $s [lindex $rL 0]] [- [lindex $rL 3] 0.25] [- [xt vdda] [* $s 0.3]] [+ [lindex $rL 3] 0.25]
         conn vdda [xt vdda] [lindex $rL 3]
     }
-    # ------------------------------------------------ nets of both halves, on Metal5
+    # NETS OF BOTH HALVES
     xconn vbtail 21.0 -8.0
     xconn vrefn 29.0 -9.0
     xconn vbbp 52.0 -10.0
@@ -549,7 +544,8 @@ namespace eval ota {
     xconn vbbn 54.0 97.0
 
     trunks_draw
-    # ------------------------------------------------ labels: every port, and the probes
+    # LABELS
+    # Every port, and the probes gnl, gnr, gpl, gpr, yl, yr and tail.
     foreach n {inp xl tail vbtail outn gnl yl gpl cmfb vrefn vrefp vbbp vbbn vdda vssa} {
         label_trunk $n $X($n)
     }
