@@ -70,7 +70,9 @@ beside six other ngspice runs), timed before the bench set was fixed.
 | `make test` | the measurement-script tests, then `signoff run signoff/reeva.toml` |
 | `make cal CORNER=ss_cold TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
-| `make layout`, `make pex`, `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
+| `make layout` | DRC and LVS of the drawn OTA core (layout/ota.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS result |
+| `make pex CORNER=tt` | extracts the drawn core (capacitance only) and reruns gain, settle, trim, noise and stab on the extraction at CORNER |
+| `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
 
@@ -107,8 +109,9 @@ a line step during an integration adds to the offset that the latch reads.
 | design/ | xschem leaf cells and symbols |
 | spice/ | the switched-capacitor stage and the column, hand-written |
 | rtl/ | sequencer and SAR, and its d_cosim wrapper |
+| layout/ | the drawn OTA core as a Magic Tcl script, and the script that prints its DRC and LVS results |
 | tb/ | ngspice benches and the pixel model |
 | meas/ | measurement scripts read by the benches |
-| tests/ | tests of the measurement scripts, with their generated cases |
-| signoff/ | configuration, the locked limits and the open items |
-| doc/ | design review and design notes |
+| tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
+| signoff/ | configurations (the column, and the drawn core alone), the locked limits and the open items |
+| doc/ | design review, design notes and the core's layout plot |
