@@ -85,6 +85,7 @@ meas-test:
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/ota.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: meas-test signoff

@@ -120,7 +120,10 @@ XSPICE devices are present (it says "Reducing trtol to 1 for xspice 'A' devices"
 and `.option trtol` does not undo it. The cal, cal_step and readout decks now set
 `xtrtol=7` in their control section, which restores the default, take reltol at
 its default of 1e-3 in place of the project's 1e-4, and limit the step to 25 ns
-in place of 5 ns between edges. The other benches keep reltol at 1e-4.
+in place of 5 ns between edges. The power bench takes the same reltol and step
+limit. The start-up bench keeps reltol at 1e-4, because at 1e-3 its supply ramp
+stopped at tt with a time step too small at iref, and a step limit alone saved
+nothing there (177 against 178 CPU seconds).
 
 We ran the decks that `signoff sim signoff/reeva.toml cal --corner tt --samples 2
 --seed 6` wrote (mismatch samples 60001 and 60002) by hand with each change

@@ -40,12 +40,8 @@ Cloadn outn 0 2p
 
 .control
 set num_threads=1
-
-* TOLERANCES
-* A 25 ns step limit between clock edges. reltol stays at 1e-4, because at 1e-3
-* the supply ramp stopped with a time step too small at tt.
 save outp outn xcol.cmfb xcol.vbtail xcol.vbbn xcol.vbbp xcol.vbdac xcol.vbcm xcol.vcm_in xcol.vrefn xcol.vrefp xcol.vocm xcol.xl xcol.xr xcol.xota.yl xcol.xota.yr xcol.xota.gnl xcol.xota.gnr xcol.xota.gpl xcol.xota.gpr
-tran 5n 12u 0 25n uic
+tran 5n 12u uic
 let outcm = (v(outp) + v(outn))/2
 let cmfb = v(xcol.cmfb)
 let vbtail = v(xcol.vbtail)

@@ -67,21 +67,24 @@ beside six other ngspice runs), timed before the bench set was fixed.
 | command | what it does |
 |---|---|
 | `make typ` | the whole column at tt: power-up with reset held (from the bleed-path operating point; the supply ramp itself is the startup bench), calibration through the logic, a read-mode episode, a dark and a full-scale readout; prints `readout.gain` |
-| `make test` | the measurement-script tests, then `signoff run signoff/reeva.toml` |
-| `make cal CORNER=ss_cold TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
+| `make test` | the measurement-script tests, then `signoff run signoff/ota.toml` and `signoff run signoff/reeva.toml` |
+| `make cal CORNER=ss TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
 | `make layout` | DRC and LVS of the drawn OTA core (layout/ota.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS result |
 | `make pex CORNER=tt` | extracts the drawn core (capacitance only) and reruns gain, settle, trim, noise and stab on the extraction at CORNER |
 | `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
+CORNER also takes a process (tt, ss or ff), which runs at that process's supply
+and passives (ss at 3.0 V, ff at 3.6 V) and at TEMP, 27 C unless given.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine. Its
 last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means
 that every failing item is listed in signoff/pending. It also needs ngspice 45,
-xschem, Verilator, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and pytest.
+xschem, Verilator, Magic, Netgen, KLayout's Python module, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 and pytest.
 `.ci/run` installs the system and Python packages and runs `make test` from a
 clean build.
 
@@ -114,4 +117,4 @@ a line step during an integration adds to the offset that the latch reads.
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
 | signoff/ | configurations (the column, and the drawn core alone), the locked limits and the open items |
-| doc/ | design review, design notes and the core's layout plot |
+| doc/ | design review, design notes, the crossings and the plots |
