@@ -63,8 +63,7 @@ Rbn outn bn 1e9 noisy=0
 set num_threads=1
 
 * TOLERANCES
-* reltol at its default and a 25 ns step limit between clock edges, as in the
-* logic-driven benches
+* reltol at its default and a 25 ns step limit between clock edges
 option reltol=1e-3
 save vdda vddd vdda#branch vddd#branch
 tran 5n 6.05u 0 25n
