@@ -50,13 +50,14 @@ Ebp bp xcol.cmfb xcol.vocm xcol.vbcm 1
 Rbp outp bp 1e9 noisy=0
 Ebn bn xcol.cmfb xcol.vocm xcol.vbcm 1
 Rbn outn bn 1e9 noisy=0
-* dcm lowers the input common mode by as much, for the second run below.
-.param dcm = 0
+* dcm lowers the input common mode by as much, and swing moves outp up and outn
+* down by as much, for the runs below.
+.param dcm = 0 swing = 0
 Efp fp fq xcol.vocm xcol.vcm_in 1
-Vfq fq xcol.inp {dcm}
+Vfq fq xcol.inp {dcm - swing}
 Rfp outn fp 1e9 noisy=0
 Efn fn fr xcol.vocm xcol.vcm_in 1
-Vfr fr xcol.inn {dcm}
+Vfr fr xcol.inn {dcm + swing}
 Rfn outp fn 1e9 noisy=0
 
 * STARTING GUESS
@@ -88,13 +89,44 @@ print a0_db closed_gain
 alterparam dcm = 0.26
 reset
 op
+let out_cm_low_v = (v(outp) + v(outn))/2
+let vocm_low_v = v(xcol.vocm)
 let in_cm_low_v = (v(xcol.inp) + v(xcol.inn))/2
 let tail_low_v = v(xcol.xota.tail)
-print in_cm_low_v tail_low_v
-ac dec 10 1 1g
+print out_cm_low_v vocm_low_v in_cm_low_v tail_low_v
+ac lin 1 1 1
 let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
-meas ac a0_low find a_ota at=1
+let a0_low = a_ota
 let a0_low_db = 20*log10(a0_low)
 print a0_low_db
+
+* The output swing ends at the balanced input common mode: outp at vocm + 0.5 V
+* and outn at vocm - 0.5 V, then the reverse.
+alterparam dcm = 0
+alterparam swing = 0.5
+reset
+op
+let out_cm_swing_high_v = (v(outp) + v(outn))/2
+let vocm_swing_high_v = v(xcol.vocm)
+let out_diff_swing_high_v = v(outp) - v(outn)
+print out_cm_swing_high_v vocm_swing_high_v out_diff_swing_high_v
+ac lin 1 1 1
+let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
+let a0_swing_high = a_ota
+let a0_swing_high_db = 20*log10(a0_swing_high)
+print a0_swing_high_db
+
+alterparam swing = -0.5
+reset
+op
+let out_cm_swing_low_v = (v(outp) + v(outn))/2
+let vocm_swing_low_v = v(xcol.vocm)
+let out_diff_swing_low_v = v(outp) - v(outn)
+print out_cm_swing_low_v vocm_swing_low_v out_diff_swing_low_v
+ac lin 1 1 1
+let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
+let a0_swing_low = a_ota
+let a0_swing_low_db = 20*log10(a0_swing_low)
+print a0_swing_low_db
 .endc
 .end

@@ -3,9 +3,6 @@ Reeva trim DAC: read-mode offset at every code
 .include ../spice/column.sp
 .include pixel.sp
 
-.param code = 0
-.param word = {code + 32}
-
 * SUPPLIES AND REFERENCE
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -23,12 +20,18 @@ Rs1 0 s1 2k
 Rs3 0 s3 2k
 Rlclk 0 lclk 2k
 Rhalf 0 half 2k
-Vu5 u5_o 0 {vddd*(floor(word/32) - 2*floor(word/64))}
-Vu4 u4_o 0 {vddd*(floor(word/16) - 2*floor(word/32))}
-Vu3 u3_o 0 {vddd*(floor(word/8) - 2*floor(word/16))}
-Vu2 u2_o 0 {vddd*(floor(word/4) - 2*floor(word/8))}
-Vu1 u1_o 0 {vddd*(floor(word/2) - 2*floor(word/4))}
-Vu0 u0_o 0 {vddd*(word - 2*floor(word/2))}
+
+* CODE WORD
+* One swept source sets the word u = c + 32, and each bit is its binary digit, so a
+* .dc sweep starts every code from the last one's solution. The half offsets keep
+* floor() away from its edges.
+Vword word 0 0
+Bu5 u5_o 0 V = {vddd}*(floor((v(word) + 0.5)/32) - 2*floor((v(word) + 0.5)/64))
+Bu4 u4_o 0 V = {vddd}*(floor((v(word) + 0.5)/16) - 2*floor((v(word) + 0.5)/32))
+Bu3 u3_o 0 V = {vddd}*(floor((v(word) + 0.5)/8) - 2*floor((v(word) + 0.5)/16))
+Bu2 u2_o 0 V = {vddd}*(floor((v(word) + 0.5)/4) - 2*floor((v(word) + 0.5)/8))
+Bu1 u1_o 0 V = {vddd}*(floor((v(word) + 0.5)/2) - 2*floor((v(word) + 0.5)/4))
+Bu0 u0_o 0 V = {vddd}*(floor(v(word) + 0.5) - 2*floor((v(word) + 0.5)/2))
 Ru5 u5_o u5 2k
 Ru4 u4_o u4 2k
 Ru3 u3_o u3 2k
@@ -63,27 +66,26 @@ Rbn outn bn 1e9 noisy=0
 
 .control
 set num_threads=1
-let codes = vector(64) - 32
-let offsets = vector(64)
+dc Vword 0 63 1
+let vod = v(outp) - v(outn)
+let cm_error = (v(outp) + v(outn))/2 - v(xcol.vcm_in)
+
+* common mode at the code where it lies farthest from vcm_in
+let worst = 0
 let index = 0
 while index < 64
-  let c = codes[index]
-  alterparam code = $&c
-  reset
-  op
-  let offsets[index] = v(outp) - v(outn)
-  if index = 32
-    let cm_v = (v(outp) + v(outn))/2
-    let vcm_in_v = v(xcol.vcm_in)
-    print cm_v vcm_in_v
+  if abs(cm_error[index]) > abs(cm_error[worst])
+    let worst = index
   end
   let index = index + 1
 end
+let cm_v = (v(outp)[worst] + v(outn)[worst])/2
+let vcm_in_v = v(xcol.vcm_in)[worst]
+let cm_code = worst - 32
+print cm_v vcm_in_v cm_code
 
 * range and steps are read by meas/trim.py
-setplot new
-let code = const.codes
-let vod = const.offsets
+let code = v(word) - 32
 setscale code
 set wr_singlescale
 set wr_vecnames

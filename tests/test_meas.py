@@ -4,6 +4,7 @@ import os
 import pytest
 
 import offset
+import oppoint
 import settle
 import stab
 import startup
@@ -54,21 +55,75 @@ def test_offset_sign_negative():
 
 
 # TRIM
+def trim_case(name):
+    table = read_table(case(name))
+    return trim.trim_figures([round(c) for c in table["code"]], table["vod"])
+
+
 @pytest.mark.parametrize("name, span_mv, step_mv", [
     ("trim_low_end_small.dat", 11.0, 0.55),
     ("trim_high_end_small.dat", 11.0, 0.57),
 ])
 def test_trim_picks_smaller_end_and_widest_step(name, span_mv, step_mv):
-    table = read_table(case(name))
-    span, step = trim.trim_figures([round(c) for c in table["code"]], table["vod"])
+    span, step, smallest = trim_case(name)
     assert span * 1000 == pytest.approx(span_mv, abs=0.02)
     assert step * 1000 == pytest.approx(step_mv, abs=0.005)
+    assert 0.3 < smallest * 1000 < 0.45
+
+
+@pytest.mark.parametrize("name, smallest_mv", [("trim_reversed.dat", -0.1), ("trim_dead.dat", 0.0)])
+def test_trim_reversed_or_dead_step_fails(name, smallest_mv):
+    span, step, smallest = trim_case(name)
+    assert smallest * 1000 == pytest.approx(smallest_mv, abs=0.005)
+    assert step * 1000 == pytest.approx(-0.45, abs=0.01)
+    assert not 0 < step <= 0.6e-3
+
+
+def test_trim_reversed_direction_fails():
+    table = read_table(case("trim_low_end_small.dat"))
+    span, step, smallest = trim.trim_figures([round(c) for c in table["code"]],
+                                             [-v for v in table["vod"]])
+    assert span < 0 and step < 0 and smallest < 0
 
 
 def test_trim_needs_every_code():
     table = read_table(case("trim_low_end_small.dat"))
     with pytest.raises(WaveError):
         trim.trim_figures([round(c) for c in table["code"]][:-1], table["vod"][:-1])
+
+
+# OPERATING POINT
+def log_text(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+def test_operating_point_accepted():
+    values = oppoint.check_operating_point(log_text("op_good.log"), [("out_cm_v", "vocm_v")])
+    assert values["a0_db"] == pytest.approx(106.58, abs=0.01)
+
+
+def test_transient_operating_point_fails():
+    with pytest.raises(WaveError, match="transient"):
+        oppoint.check_operating_point(log_text("op_fallback.log"), [("out_cm_v", "vocm_v")])
+
+
+@pytest.mark.parametrize("level", ["1.9457", "1.8257"])
+def test_operating_point_off_fails(level):
+    text = log_text("op_good.log").replace("out_cm_v = 1.8872796925e+00", f"out_cm_v = {level}")
+    with pytest.raises(WaveError, match="off"):
+        oppoint.check_operating_point(text, [("out_cm_v", "vocm_v")])
+
+
+def test_operating_point_unprinted_fails():
+    text = log_text("op_good.log").replace("vocm_v", "vocm")
+    with pytest.raises(WaveError, match="not printed"):
+        oppoint.check_operating_point(text, [("out_cm_v", "vocm_v")])
+
+
+def test_operating_point_log_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert oppoint.main(["out_cm_v:vocm_v"]) == 1
 
 
 # STARTUP

@@ -41,8 +41,9 @@ def read_offset(pre_mv, post_mv, dt=10e-9):
 
 
 def trim_table(step_mv, low_end_mv, high_end_mv, wide_step_at=None, wide_step_mv=None):
-    """Offsets at codes -32 to 31: linear, with the two ends scaled apart and
-    one wide step where asked."""
+    """Offsets at codes -32 to 31, falling with the code as the bench's do: linear,
+    with the two ends scaled apart and one step of wide_step_mv where asked (a
+    negative one is reversed)."""
     offsets = {}
     for code in range(-32, 32):
         if code >= 0:
@@ -53,7 +54,7 @@ def trim_table(step_mv, low_end_mv, high_end_mv, wide_step_at=None, wide_step_mv
         extra = wide_step_mv - (offsets[wide_step_at + 1] - offsets[wide_step_at])
         for code in range(wide_step_at + 1, 32):
             offsets[code] += extra
-    return [(code, offsets[code] / 1000) for code in range(-32, 32)]
+    return [(code, -offsets[code] / 1000) for code in range(-32, 32)]
 
 
 def injection_pair(gain, pole1, pole2, r_driver, c_load, sign=1):
@@ -90,6 +91,9 @@ def main(folder):
     # trim: 0.42 mV steps; the smaller end and the wide step swap sides
     write(folder, "trim_low_end_small.dat", ["code", "vod"], trim_table(0.42, 11.0, 14.0, wide_step_at=20, wide_step_mv=0.55))
     write(folder, "trim_high_end_small.dat", ["code", "vod"], trim_table(0.42, 14.0, 11.0, wide_step_at=-20, wide_step_mv=0.57))
+    # one reversed step of 0.1 mV between codes 15 and 16, and one dead step
+    write(folder, "trim_reversed.dat", ["code", "vod"], trim_table(0.42, 14.0, 14.0, wide_step_at=15, wide_step_mv=-0.1))
+    write(folder, "trim_dead.dat", ["code", "vod"], trim_table(0.42, 14.0, 14.0, wide_step_at=-3, wide_step_mv=0.0))
     # loop gain: 80 dB, poles at 1 kHz and 5 MHz, broken between 100 kOhm and 1 pF,
     # so that the voltage ratio alone misses the load pole near the crossing
     for name, sign in (("twopole", 1), ("positive", -1)):
