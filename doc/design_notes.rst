@@ -110,3 +110,97 @@ any of nineteen watched nodes is more than 10 mV from its average over the last
 200 ns, and keeps the lock-up bands as a check that the run ended started. At tt
 the output common mode is the slowest, 7.1 us (schematic; signoff sim of startup
 at tt).
+
+Settling reference
+------------------
+
+The first settling bench took the final value 5 us after the pixel step, at the
+end of its own 1 to 5 us tail window, so a tail far slower than the window moved
+the reference with it. A synthetic tail of 0.2 % with tau = 200 us passed both
+settling rows, although its error at 500 ns is 0.2 %. The record now runs 25 us
+past the step and the final value is read there. A tail of share A and time
+constant tau then reads A (exp(-1 us/tau) - exp(-25 us/tau)) in settle.tail_pct:
+
+- A 0.2 % tail is seen above the 0.01 % limit for tau from 0.33 us to 470 us. The
+  test cases read 0.133 % at tau = 20 us and 0.0225 % at tau = 200 us.
+- Below 0.33 us the same tail is under 0.045 % at 500 ns, which the settling row
+  already allows.
+- Above 470 us it is not seen. In general a tail of A percent is hidden once tau
+  exceeds about A times 2.4 ms.
+
+A record this long at the first bench's 0.5 ns step would cost minutes (a 60 us
+record took 13.9 CPU minutes). Three quarters of the time points came from the
+clock edges, which in amplify reach the outputs only through the CMFB phase gating,
+so the clock now stops after seven cycles, at 1.3 us. With and without the clock
+the output at 8.2 us differed by 2.2 uV and the settling time by 0.15 ns (tt,
+schematic, two copies of the deck at a 5 ns step run by hand and not kept). At a
+5 ns maximum step the 28.3 us record takes 40 CPU seconds at tt, against 158 s for
+the first bench's 8.3 us. At tt the settling time moved from 315.65 ns to
+314.69 ns and the tail from 4.9e-6 % to 1.1e-5 % of the step (schematic; signoff
+sim of settle at tt, before and after).
+
+Noise estimate
+--------------
+
+The first noise bench used fixed capacitors at every corner, left out the output's
+reset sample and started its band at 1 kHz without a reason. noise.vn_in_uv is now
+the quadrature sum of four input-referred parts, each divided by the pixel-to-output
+gain at 100 kHz:
+
+- the OTA's noise from .noise, 10 kHz to 1 GHz
+- its flicker noise from 1 Hz to 10 kHz, taken as K/f with K = S(10 kHz) x 10 kHz
+- the input sample, kT C_node / Cs^2 for each side, where C_node is the input node's
+  whole capacitance (Cs, Cf, the OTA's gate and the wiring) read as its susceptance
+  at 100 kHz with S1 open and S3 closed, and Cs is the sum of the corner's four
+  cap_cmim instances
+- the output sample, kT over the capacitance between outp and outn read the same
+  way with S3 open and S1 closed, which Cf carries into the amplify phase
+
+The band starts at 10 kHz because .noise is valid only where the bleed paths are
+open, and 10 kHz is 16 times above the Cf bleed pole. The stage does not cancel the
+OTA's low-frequency noise: at reset its inputs are held by S1 and its outputs shorted
+by S3, so none of it is stored, and a read sees all of it. We stop at 1 Hz, because
+slower noise moves a column's level over many frames rather than between frames. The
+K/f term counts the white floor at 10 kHz as flicker as well, so it overstates, and
+each further decade adds 8.4 uV rms in quadrature, 0.3 uV on the total. The band
+ends at 1 GHz, where the output density is 0.35 nV/rtHz against 58 nV/rtHz of white
+floor at 1 MHz, well past the 8 MHz loop crossing.
+
+At tt the parts are 46.4 uV (OTA), 16.8 uV (flicker below 10 kHz), 110.5 uV (input
+sample) and 13.9 uV (output sample), 121.8 uV rms in all against 118.6 uV before.
+The capacitances read there are Cs = 999.0 fF, Cf = 249.7 fF, an input node of
+1470.7 fF (the first bench assumed 1.43 pF) and 1343.8 fF between the outputs
+(schematic; signoff sim of noise at tt, and a copy of its deck with a spectrum
+printed from 1 Hz, run by hand and not kept).
+
+Trim steps
+----------
+
+The first trim bench took the size of each step, so a reversed step passed, and it
+ran at nominal devices only. Steps are now signed in the trim's own direction (a
+larger code lowers outp - outn), and trim.step_max_mv is the largest step while
+every step is positive, and otherwise the largest step's size with a minus sign,
+which fails its upper limit. Two own rows hold the range and the step over three
+mismatch seeds at ss_hot and ff_cold, where the step is largest (0.445 mV) and
+smallest (0.378 mV) without mismatch.
+
+A .dc sweep of the code word fell back to gmin stepping at every code that flipped a
+bit and cost 2.6 s a code. The bench now counts the word up in a transient, one code
+every 200 ns, and reads each code at the end of its slot. At tt these readings agreed
+with the .dc sweep within 0.04 uV, and the run takes 55 CPU seconds against 190 s
+for the 64 operating points of the first bench (schematic; signoff sim of trim at
+tt). A code that still moves by more than 5 uV over the last quarter of its slot
+fails the run.
+
+Loop breaks
+-----------
+
+The boost loops were broken at the booster instances, which a flat extraction of
+the ota does not have. The loop-gain script now moves the gate terminals of every
+MOS device on gnl, gnr, gpl and gpr to a load-side node and injects between the two,
+so the booster output, its compensation and its wiring stay on the driver side. At
+tt the boost margins moved from 71.53, 71.49, 68.20 and 68.20 degrees to 71.19,
+71.15, 68.19 and 68.19 degrees. With the lines now driven through the pixel model
+the gain-of-4 loop's margin rose from 88.0 to 101.8 degrees and its crossing from
+6.36 to 8.00 MHz, since Cs now works into the line's impedance and not into an
+ideal source (schematic; signoff sim of stab at tt, before and after).

@@ -4,15 +4,18 @@ import sys
 from waves import WaveError, value_at, waveform
 
 STEP_AT = 3.2e-6  # pixel step at the floating diffusion
-FINAL_AFTER = 5e-6  # the final value is taken 5 us after the step
-TAIL_AFTER = 1e-6  # the slow tail is read from 1 us after the step
+FINAL_AFTER = 25e-6  # the final value, far outside the tail window
+TAIL_FROM = 1e-6  # tail window after the step
+TAIL_TO = 5e-6
 BAND = 1e-3  # 0.1 % of the step
 
 
-def settling(x, y, step_at, final_after=FINAL_AFTER, tail_after=TAIL_AFTER, band=BAND):
+def settling(x, y, step_at, final_after=FINAL_AFTER, tail_from=TAIL_FROM, tail_to=TAIL_TO, band=BAND):
     """Return (t_settle, tail_share): the time from step_at after which y stays
     within band of its step from the final value, and the largest distance from
-    the final value between tail_after and final_after, both relative to the step."""
+    the final value between tail_from and tail_to, both relative to the step. The
+    final value is read at final_after, so that a tail far slower than the window
+    still shows as a distance."""
     before = value_at(x, y, step_at)
     final = value_at(x, y, step_at + final_after)
     step = final - before
@@ -32,9 +35,9 @@ def settling(x, y, step_at, final_after=FINAL_AFTER, tail_after=TAIL_AFTER, band
     edge = final + limit if v_last > final else final - limit
     share = (edge - v_last) / (v_next - v_last) if v_next != v_last else 0.0
     t_settle = last_outside + share * (t_next - last_outside) - step_at
-    window = [abs(v - final) for t, v in zip(x, y) if step_at + tail_after <= t <= step_at + final_after]
+    window = [abs(v - final) for t, v in zip(x, y) if step_at + tail_from <= t <= step_at + tail_to]
     if not window:
-        raise WaveError("no samples between 1 us and 5 us after the step")
+        raise WaveError("no samples in the tail window")
     tail = max(window) / abs(step)
     return t_settle, tail
 

@@ -6,10 +6,14 @@ import shutil
 import subprocess
 import sys
 
+from oppoint import check_operating_point
 from waves import WaveError, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BOOSTERS = {"boost_n": "bn", "boost_p": "bp"}
+# The boost loops are broken at the cascode gates, which exist under these names in
+# the schematic and in the flat extraction alike.
+BOOST_NETS = ("gnl", "gnr", "gpl", "gpr")
+MOS = re.compile(r"^sg13_(hv|lv)_(nmos|pmos)$", re.I)
 
 # loop name, driver nodes, load nodes, current-source names (differential loops have two)
 LOOPS = {
@@ -18,41 +22,58 @@ LOOPS = {
 }
 
 
-def ota_loops(netlist):
-    """Copy the ota subcircuit as ota_loops, with every booster output broken by a
-    voltage source and a current source that the injection parameters drive."""
-    match = re.search(r"^\.subckt\s+ota\s.*?^\.ends\b.*?$", netlist, re.M | re.S | re.I)
-    if not match:
-        raise WaveError("no ota subcircuit in the cells' netlist")
-    lines = match.group(0).replace("+\n", "").splitlines()
-    lines[0] = re.sub(r"^\.subckt\s+ota", ".subckt ota_loops", lines[0], flags=re.I)
-    count = {"bn": 0, "bp": 0}
-    breaks = []
-    out = []
-    for line in lines:
-        tokens = line.split()
-        kind = next((BOOSTERS[t.lower()] for t in tokens[1:] if t.lower() in BOOSTERS), None)
-        if tokens and tokens[0][0] in "xX" and kind:
-            count[kind] += 1
-            name = f"{kind}{count[kind]}"
-            gate = tokens[3]
-            tokens[3] = f"{gate}_{name}"
-            out.append(" ".join(tokens))
-            out.append(f"V{name} {gate} {gate}_{name} DC 0 AC {{v_{name}}}")
-            out.append(f"I{name} 0 {gate}_{name} AC {{i_{name}}}")
-            breaks.append((name, gate))
+def logical_lines(text):
+    """Netlist lines with their continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
         else:
-            out.append(line)
-    if count != {"bn": 2, "bp": 2}:
-        raise WaveError(f"expected two boost_n and two boost_p in ota, found {count}")
-    return "\n".join(out), breaks
+            lines.append(line)
+    return lines
 
 
-def control_runs(breaks):
+def ota_loops(netlist):
+    """Copy the ota subcircuit as ota_loops, with the gate terminal of every MOS
+    device on a boost net moved to NET_load, and a voltage source and a current
+    source that the injection parameters drive between the two. The booster output,
+    its compensation and its wiring stay on the driver side."""
+    lines = logical_lines(netlist)
+    first = next((k for k, line in enumerate(lines)
+                  if re.match(r"^\.subckt\s+ota\s", line, re.I)), None)
+    if first is None:
+        raise WaveError("no ota subcircuit in the cells' netlist")
+    last = next((k for k in range(first + 1, len(lines))
+                 if re.match(r"^\.ends\b", lines[k], re.I)), None)
+    if last is None:
+        raise WaveError("the ota subcircuit has no .ends")
+    moved = {net: 0 for net in BOOST_NETS}
+    out = [re.sub(r"^\.subckt\s+ota", ".subckt ota_loops", lines[first], flags=re.I)]
+    for line in lines[first + 1:last]:
+        tokens = line.split()
+        model = next((k for k, t in enumerate(tokens) if MOS.match(t)), None)
+        if tokens and tokens[0][0] in "xXmM" and model == 5:
+            drain, gate, source = tokens[1], tokens[2].lower(), tokens[3]
+            if gate in moved and gate not in (drain.lower(), source.lower()):
+                tokens[2] = f"{gate}_load"
+                moved[gate] += 1
+                line = " ".join(tokens)
+        out.append(line)
+    missing = [net for net, count in moved.items() if count == 0]
+    if missing:
+        raise WaveError(f"no cascode gate on {', '.join(missing)} in ota")
+    for net in BOOST_NETS:
+        out.append(f"V{net} {net}_load {net} DC 0 AC {{v_{net}}}")
+        out.append(f"I{net} 0 {net} AC {{i_{net}}}")
+    out.append(lines[last])
+    return "\n".join(out), moved
+
+
+def control_runs():
     """One pair of ac runs for each loop: voltage injection, then current injection."""
     loops = dict(LOOPS)
-    for name, gate in breaks:
-        loops[name] = ((f"xota.{gate}_{name}",), (f"xota.{gate}",), (f"v.xota.v{name}",))
+    for net in BOOST_NETS:
+        loops[net] = ((f"xota.{net}",), (f"xota.{net}_load",), (f"v.xota.v{net}",))
     text = []
     for loop, (driver, load, sources) in loops.items():
         for mode in ("v", "i"):
@@ -124,8 +145,8 @@ def main():
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     try:
         with open(netlist_path) as handle:
-            loops_text, breaks = ota_loops(handle.read())
-        runs, names = control_runs(breaks)
+            loops_text, _ = ota_loops(handle.read())
+        runs, names = control_runs()
         with open(os.path.join(ROOT, "tb", "stab.sp")) as handle:
             deck = handle.read()
         deck = (deck.replace("@HEADER@", header).replace("@NETLIST@", netlist_path)
@@ -141,17 +162,10 @@ def main():
             handle.write(run.stdout + run.stderr)
         if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.M | re.I):
             raise WaveError("ngspice failed, see stab.log")
-        point = {}
         for line in run.stdout.splitlines():
-            match = re.match(r"^(out_cm_v|out_diff_mv|vocm_v)\s*=\s*(\S+)", line.strip())
-            if match:
+            if re.match(r"^(out_cm_v|out_diff_mv|vocm_v)\s*=", line.strip()):
                 print(line.strip())
-                point[match.group(1)] = float(match.group(2))
-        # A transient operating point (ngspice's fallback) leaves the common-mode
-        # loop unsettled behind the bleed paths; such a point is no operating point.
-        if abs(point["out_cm_v"] - point["vocm_v"]) > 0.05:
-            raise WaveError("operating point off: output common mode "
-                            f"{point['out_cm_v']:.4f} V against vocm {point['vocm_v']:.4f} V")
+        check_operating_point(run.stdout + run.stderr, [("out_cm_v", "vocm_v")])
         margins = {}
         for name in names:
             margins[name] = phase_margin(*loop_gain(folder, name))

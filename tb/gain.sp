@@ -73,6 +73,7 @@ let in_cm_v = (v(xcol.inp) + v(xcol.inn))/2
 let xl_v = v(xcol.xl)
 let vrefn_v = v(xcol.vrefn)
 print out_cm_v out_diff_mv vocm_v in_cm_v xl_v vrefn_v
+set in_cm_balanced = "$&in_cm_v"
 ac dec 10 1 1g
 let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
 meas ac a0 find a_ota at=1
@@ -92,8 +93,9 @@ op
 let out_cm_low_v = (v(outp) + v(outn))/2
 let vocm_low_v = v(xcol.vocm)
 let in_cm_low_v = (v(xcol.inp) + v(xcol.inn))/2
+let in_cm_low_target_v = $in_cm_balanced - 0.26
 let tail_low_v = v(xcol.xota.tail)
-print out_cm_low_v vocm_low_v in_cm_low_v tail_low_v
+print out_cm_low_v vocm_low_v in_cm_low_v in_cm_low_target_v tail_low_v
 ac lin 1 1 1
 let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
 let a0_low = a_ota
@@ -108,8 +110,9 @@ reset
 op
 let out_cm_swing_high_v = (v(outp) + v(outn))/2
 let vocm_swing_high_v = v(xcol.vocm)
-let out_diff_swing_high_v = v(outp) - v(outn)
-print out_cm_swing_high_v vocm_swing_high_v out_diff_swing_high_v
+let outp_swing_high_v = v(outp)
+let outp_target_high_v = v(xcol.vocm) + 0.5
+print out_cm_swing_high_v vocm_swing_high_v outp_swing_high_v outp_target_high_v
 ac lin 1 1 1
 let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
 let a0_swing_high = a_ota
@@ -121,8 +124,9 @@ reset
 op
 let out_cm_swing_low_v = (v(outp) + v(outn))/2
 let vocm_swing_low_v = v(xcol.vocm)
-let out_diff_swing_low_v = v(outp) - v(outn)
-print out_cm_swing_low_v vocm_swing_low_v out_diff_swing_low_v
+let outp_swing_low_v = v(outp)
+let outp_target_low_v = v(xcol.vocm) - 0.5
+print out_cm_swing_low_v vocm_swing_low_v outp_swing_low_v outp_target_low_v
 ac lin 1 1 1
 let a_ota = mag(v(outp,outn))/mag(v(xcol.inp,xcol.inn))
 let a0_swing_low = a_ota

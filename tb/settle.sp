@@ -11,7 +11,10 @@ Iref vdda iref 10u
 * CLOCK AND CONTROLS
 * Logic levels reach the column through 2 kOhm, as from the calibration logic.
 * Reset until 1.05 us, then amplify at code 0.
-Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n)
+* The clock stops after seven cycles, at 1.3 us. In amplify every switch is open
+* and the CMFB phases are held, so the edges moved the output at 8.2 us by only
+* 2.2 uV (tt, schematic), while they took three quarters of the record's time points.
+Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n 7)
 Rclk clk_src clk 50
 Vs1 s1_o 0 PWL(0 {vddd} 1.05u {vddd} 1.051u 0)
 Vs3 s3_o 0 PWL(0 {vddd} 1.05u {vddd} 1.051u 0)
@@ -61,7 +64,9 @@ Rbn outn bn 1e9 noisy=0
 .control
 set num_threads=1
 save outp outn
-tran 0.5n 8.3u
+* The record runs 25 us past the pixel step, so that the final value lies far
+* outside the tail window of 1 to 5 us.
+tran 5n 28.3u 0 5n
 * settling is read by meas/settle.py
 let vod = v(outp) - v(outn)
 meas tran out_plus find vod at=3.19u

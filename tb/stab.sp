@@ -1,16 +1,17 @@
 Reeva loop gains by double injection: gain-of-4 loop, CM loop, four boost loops
 
 * meas/stab.py fills in the corner's header and cells, and adds ota_loops, a copy of
-* the ota cell with a break at each booster output.
+* the ota cell with a break at the cascode gates on each boost net.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/sc_stage.sp
+.include @ROOT@/tb/pixel.sp
 @OTA_LOOPS@
 
 * INJECTION SELECT
 * Exactly one of these is 1 in each run.
 .param v_main = 0 i_main = 0 v_cm = 0 i_cm = 0
-.param v_bn1 = 0 i_bn1 = 0 v_bn2 = 0 i_bn2 = 0 v_bp1 = 0 i_bp1 = 0 v_bp2 = 0 i_bp2 = 0
+.param v_gnl = 0 i_gnl = 0 v_gnr = 0 i_gnr = 0 v_gpl = 0 i_gpl = 0 v_gpr = 0 i_gpr = 0
 
 * SUPPLIES AND REFERENCE
 Vdda vdda 0 {vdd}
@@ -19,8 +20,13 @@ Iref vdda iref 10u
 * CONTROLS
 * Amplify mode at code 0, driven at 3.3 V levels since no level shifter is in the loop.
 Vhi hi 0 {vdd}
-Vpix pix 0 1.5
-Vref ref 0 1.5
+
+* PIXEL AND REFERENCE LINES
+* The lines' impedance sets the feedback factor near the crossing.
+Vpix vpix 0 {vdd}
+Vfd fd 0 2.6
+Xpix fd vpix pix vpix 0 pixel
+Xref fd vpix ref vpix 0 pixel
 
 * COLUMN CORE
 Xbias iref vbtail vbbn vbbp vbdac vbcm vcm_in vrefn vrefp vocm vdda 0 bias

@@ -22,16 +22,18 @@ Rlclk 0 lclk 2k
 Rhalf 0 half 2k
 
 * CODE WORD
-* One swept source sets the word u = c + 32, and each bit is its binary digit, so a
-* .dc sweep starts every code from the last one's solution. The half offsets keep
-* floor() away from its edges.
-Vword word 0 0
-Bu5 u5_o 0 V = {vddd}*(floor((v(word) + 0.5)/32) - 2*floor((v(word) + 0.5)/64))
-Bu4 u4_o 0 V = {vddd}*(floor((v(word) + 0.5)/16) - 2*floor((v(word) + 0.5)/32))
-Bu3 u3_o 0 V = {vddd}*(floor((v(word) + 0.5)/8) - 2*floor((v(word) + 0.5)/16))
-Bu2 u2_o 0 V = {vddd}*(floor((v(word) + 0.5)/4) - 2*floor((v(word) + 0.5)/8))
-Bu1 u1_o 0 V = {vddd}*(floor((v(word) + 0.5)/2) - 2*floor((v(word) + 0.5)/4))
-Bu0 u0_o 0 V = {vddd}*(floor(v(word) + 0.5) - 2*floor((v(word) + 0.5)/2))
+* The word u = c + 32 counts up from code -32, one code a slot, each bit a pulse
+* train with 2 ns edges. A .dc sweep of the word fell back to gmin stepping at every
+* code that flipped a bit, 2.6 s a code. Read at the end of its slot, every code
+* agreed with that sweep within 0.04 uV at tt.
+.param slot = 200n
+.csparam slot = {slot}
+Vu5 u5_o 0 PULSE(0 {vddd} {32*slot} 2n 2n {32*slot-2n} {64*slot})
+Vu4 u4_o 0 PULSE(0 {vddd} {16*slot} 2n 2n {16*slot-2n} {32*slot})
+Vu3 u3_o 0 PULSE(0 {vddd} {8*slot} 2n 2n {8*slot-2n} {16*slot})
+Vu2 u2_o 0 PULSE(0 {vddd} {4*slot} 2n 2n {4*slot-2n} {8*slot})
+Vu1 u1_o 0 PULSE(0 {vddd} {2*slot} 2n 2n {2*slot-2n} {4*slot})
+Vu0 u0_o 0 PULSE(0 {vddd} {slot} 2n 2n {slot-2n} {2*slot})
 Ru5 u5_o u5 2k
 Ru4 u4_o u4 2k
 Ru3 u3_o u3 2k
@@ -66,27 +68,18 @@ Rbn outn bn 1e9 noisy=0
 
 .control
 set num_threads=1
-dc Vword 0 63 1
+save outp outn xcol.vcm_in
+let stop = 64*slot
+tran 1n $&stop 0 10n
+let slot_ns = 1e9*slot
+let cm = (v(outp) + v(outn))/2
+meas tran cm_high_v max cm
+meas tran cm_low_v min cm
+meas tran vcm_in_v avg v(xcol.vcm_in)
+print slot_ns cm_high_v cm_low_v vcm_in_v
+
+* codes are read at the ends of their slots by meas/trim.py
 let vod = v(outp) - v(outn)
-let cm_error = (v(outp) + v(outn))/2 - v(xcol.vcm_in)
-
-* common mode at the code where it lies farthest from vcm_in
-let worst = 0
-let index = 0
-while index < 64
-  if abs(cm_error[index]) > abs(cm_error[worst])
-    let worst = index
-  end
-  let index = index + 1
-end
-let cm_v = (v(outp)[worst] + v(outn)[worst])/2
-let vcm_in_v = v(xcol.vcm_in)[worst]
-let cm_code = worst - 32
-print cm_v vcm_in_v cm_code
-
-* range and steps are read by meas/trim.py
-let code = v(word) - 32
-setscale code
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat vod

@@ -34,6 +34,27 @@ def test_step_counted_from_the_step():
     assert t_settle > 50e-9 * math.log(1000) + 150e-9
 
 
+@pytest.mark.parametrize("name", ["step_tail_20us.dat", "step_tail_200us.dat"])
+def test_slow_tail_fails_the_doublet_limit(name):
+    x, y = waveform(case(name), "vod")
+    _, tail = settle.settling(x, y, 3.2e-6)
+    assert tail * 100 > 0.01
+
+
+def test_tail_of_200us_is_read_against_the_late_level():
+    x, y = waveform(case("step_tail_200us.dat"), "vod")
+    _, tail = settle.settling(x, y, 3.2e-6)
+    expected = 2e-3 * (math.exp(-1 / 200) - math.exp(-25 / 200))
+    assert tail == pytest.approx(expected, rel=0.02)
+
+
+def test_record_ending_before_the_final_value_fails():
+    x, y = waveform(case("step_falling.dat"), "vod")
+    kept = [k for k, t in enumerate(x) if t <= 8.4e-6]
+    with pytest.raises(WaveError):
+        settle.settling([x[k] for k in kept], [y[k] for k in kept], 3.2e-6)
+
+
 def test_doublet_shows_in_the_tail():
     x, y = waveform(case("step_doublet.dat"), "vod")
     t_settle, tail = settle.settling(x, y, 3.2e-6)
@@ -86,6 +107,25 @@ def test_trim_reversed_direction_fails():
     assert span < 0 and step < 0 and smallest < 0
 
 
+def test_trim_record_read_at_slot_ends():
+    x, y = waveform(case("trim_record_settled.dat"), "vod")
+    span, step, smallest = trim.trim_figures(*trim.slot_levels(x, y, 200e-9))
+    assert span * 1000 == pytest.approx(11.0, abs=0.02)
+    assert step * 1000 == pytest.approx(0.55, abs=0.005)
+
+
+def test_trim_record_still_moving_fails():
+    x, y = waveform(case("trim_record_slow.dat"), "vod")
+    with pytest.raises(WaveError, match="settled"):
+        trim.slot_levels(x, y, 200e-9)
+
+
+def test_trim_record_too_short_fails():
+    x, y = waveform(case("trim_record_settled.dat"), "vod")
+    with pytest.raises(WaveError):
+        trim.slot_levels(x[:len(x) // 2], y[:len(y) // 2], 200e-9)
+
+
 def test_trim_needs_every_code():
     table = read_table(case("trim_low_end_small.dat"))
     with pytest.raises(WaveError):
@@ -119,6 +159,31 @@ def test_operating_point_unprinted_fails():
     text = log_text("op_good.log").replace("vocm_v", "vocm")
     with pytest.raises(WaveError, match="not printed"):
         oppoint.check_operating_point(text, [("out_cm_v", "vocm_v")])
+
+
+def test_bench_with_transient_operating_point_fails(tmp_path, monkeypatch):
+    with open(case("op_fallback.log")) as source, open(tmp_path / "run.log", "w") as log:
+        log.write(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert oppoint.main(["out_cm_v:vocm_v"]) == 1
+
+
+def test_bench_with_good_operating_point_passes(tmp_path, monkeypatch):
+    with open(case("op_good.log")) as source, open(tmp_path / "run.log", "w") as log:
+        log.write(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert oppoint.main(["out_cm_v:vocm_v"]) == 0
+
+
+def test_trim_with_transient_operating_point_fails(tmp_path, monkeypatch):
+    text = log_text("op_fallback.log").replace("out_cm_v", "cm_high_v").replace("vocm_v", "vcm_in_v")
+    (tmp_path / "run.log").write_text(text + "cm_low_v = 1.7112\nslot_ns = 200\n")
+    with open(case("trim_record_settled.dat")) as source:
+        (tmp_path / "trim.dat").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim.main() == 1
+    (tmp_path / "run.log").write_text(text.replace("Note: Transient op", "Note: op") + "cm_low_v = 1.7112\nslot_ns = 200\n")
+    assert trim.main() == 0
 
 
 def test_operating_point_log_missing_fails(tmp_path, monkeypatch):
@@ -164,6 +229,37 @@ def two_pole_margin(gain, pole1, pole2):
         magnitude = gain / math.sqrt((1 + (f / pole1) ** 2) * (1 + (f / pole2) ** 2))
         low, high = (f, high) if magnitude > 1 else (low, f)
     return 180 - math.degrees(math.atan(f / pole1) + math.atan(f / pole2)), f
+
+
+def netlist(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize("name, counts", [
+    ("ota_hier.spice", {"gnl": 1, "gnr": 1, "gpl": 1, "gpr": 1}),
+    ("ota_flat.spice", {"gnl": 1, "gnr": 1, "gpl": 2, "gpr": 2}),
+])
+def test_boost_loops_broken_at_cascode_gates(name, counts):
+    text, moved = stab.ota_loops(netlist(name))
+    assert moved == counts
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt ota_loops ")
+    for net in counts:
+        gates = [line for line in lines if line.split()[2:3] == [f"{net}_load"]]
+        assert len(gates) == counts[net]
+        assert all(line.split()[1] in ("outp", "outn") for line in gates)
+        assert f"V{net} {net}_load {net} DC 0 AC {{v_{net}}}" in lines
+        assert f"I{net} 0 {net} AC {{i_{net}}}" in lines
+    # booster outputs, compensation and wiring stay on the driver side
+    assert not any(line.split()[0] in ("X14", "X16", "C0", "X32", "x1") and "_load" in line for line in lines)
+    assert ".subckt boost_n" not in text
+
+
+def test_boost_loop_without_cascode_gate_fails():
+    text = netlist("ota_flat.spice").replace("outp gpr yr yr", "outp vssa yr yr")
+    with pytest.raises(WaveError, match="gpr"):
+        stab.ota_loops(text)
 
 
 def test_phase_margin_of_two_pole_loop():

@@ -15,12 +15,20 @@ def write(folder, name, columns, rows):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def first_order_step(before, after, tau, step_at, start=3.0e-6, stop=8.4e-6, dt=4e-9):
+def first_order_step(before, after, tau, step_at, start=3.0e-6, stop=28.4e-6, slow_share=0.0, slow_tau=1.0):
+    """A step of time constant tau, of which slow_share settles with slow_tau. Points
+    lie 4 ns apart up to 2 us after the step and 40 ns apart after it."""
     rows = []
-    for index in range(round((stop - start) / dt) + 1):
-        t = start + index * dt
-        v = before if t <= step_at else after + (before - after) * math.exp(-(t - step_at) / tau)
+    t = start
+    while t <= stop + 1e-12:
+        if t <= step_at:
+            v = before
+        else:
+            age = t - step_at
+            v = after + (before - after) * ((1 - slow_share) * math.exp(-age / tau)
+                                            + slow_share * math.exp(-age / slow_tau))
         rows.append((t, v))
+        t += 4e-9 if t < step_at + 2e-6 else 40e-9
     return rows
 
 
@@ -57,6 +65,20 @@ def trim_table(step_mv, low_end_mv, high_end_mv, wide_step_at=None, wide_step_mv
     return [(code, -offsets[code] / 1000) for code in range(-32, 32)]
 
 
+def trim_record(table, tau, slot=200e-9, dt=5e-9):
+    """The trim bench's record: the code counts up from -32, one code a slot, and
+    each new level is reached with time constant tau."""
+    rows = []
+    levels = [vod for _, vod in table]
+    for index in range(round(len(levels) * slot / dt) + 1):
+        t = index * dt
+        code_index = min(int(t / slot + 1e-9), len(levels) - 1)
+        age = t - code_index * slot
+        previous = levels[code_index - 1] if code_index else levels[0]
+        rows.append((t, levels[code_index] + (previous - levels[code_index]) * math.exp(-age / tau)))
+    return rows
+
+
 def injection_pair(gain, pole1, pole2, r_driver, c_load, sign=1):
     """Voltage and current injection ratios of a loop T = sign*gain/((1 + jf/p1)(1 + jf/p2))
     broken between a driver of resistance r_driver and a capacitive load, from
@@ -78,6 +100,10 @@ def main(folder):
     # settling: tau 50 ns, so 0.1 % is reached at 50 ns ln(1000) = 345.4 ns
     write(folder, "step_falling.dat", ["time", "vod"], first_order_step(1.0, -1.0, 50e-9, 3.2e-6))
     write(folder, "step_rising.dat", ["time", "vod"], first_order_step(-1.0, 1.0, 50e-9, 3.2e-6))
+    # slow tails of 0.2 % of the step, far slower than the 1 to 5 us window
+    for tau_us in (20, 200):
+        write(folder, f"step_tail_{tau_us}us.dat", ["time", "vod"],
+              first_order_step(1.0, -1.0, 50e-9, 3.2e-6, slow_share=2e-3, slow_tau=tau_us * 1e-6))
     # a slow doublet: 99.9 % with tau 50 ns and 0.1 % with tau 1 us
     rows = []
     for t, v in first_order_step(1.0, -1.0, 50e-9, 3.2e-6):
@@ -91,6 +117,9 @@ def main(folder):
     # trim: 0.42 mV steps; the smaller end and the wide step swap sides
     write(folder, "trim_low_end_small.dat", ["code", "vod"], trim_table(0.42, 11.0, 14.0, wide_step_at=20, wide_step_mv=0.55))
     write(folder, "trim_high_end_small.dat", ["code", "vod"], trim_table(0.42, 14.0, 11.0, wide_step_at=-20, wide_step_mv=0.57))
+    # the same codes as the bench records them, settling with tau 5 ns and 60 ns
+    for name, tau in (("trim_record_settled.dat", 5e-9), ("trim_record_slow.dat", 60e-9)):
+        write(folder, name, ["time", "vod"], trim_record(trim_table(0.42, 11.0, 14.0, wide_step_at=20, wide_step_mv=0.55), tau))
     # one reversed step of 0.1 mV between codes 15 and 16, and one dead step
     write(folder, "trim_reversed.dat", ["code", "vod"], trim_table(0.42, 14.0, 14.0, wide_step_at=15, wide_step_mv=-0.1))
     write(folder, "trim_dead.dat", ["code", "vod"], trim_table(0.42, 14.0, 14.0, wide_step_at=-3, wide_step_mv=0.0))
