@@ -91,8 +91,8 @@ signoff: all
 test: meas-test signoff
 
 # DRC and LVS of the drawn core, then its extraction (capacitance only) and the benches
-# that use the ota, on the extraction. The extraction is flat, so stab runs on it only
-# where meas/stab.py breaks the boost loops at the cascode gates, not at booster instances.
+# that use the ota, on the extraction. The extraction is flat, so meas/stab.py breaks
+# the boost loops at the cascode gates rather than at booster instances.
 layout: netlists gds
 	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; exit $$rc
 

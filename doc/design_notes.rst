@@ -251,4 +251,8 @@ tt the boost margins moved from 71.53, 71.49, 68.20 and 68.20 degrees to 71.19,
 71.15, 68.19 and 68.19 degrees. With the lines now driven through the pixel model
 the gain-of-4 loop's margin rose from 88.0 to 101.8 degrees and its crossing from
 6.36 to 8.00 MHz, since Cs now works into the line's impedance and not into an
-ideal source (schematic; signoff sim of stab at tt, before and after).
+ideal source (schematic; signoff sim of stab at tt, before and after). On the flat
+extraction of the drawn core the same script reads 101.4 degrees for the gain-of-4
+loop and 87.8 for the CM loop at tt, and the boost loops' smallest margin is
+62.2 degrees at tt and 58.9 degrees at ff_cold, the worst of the five corners
+(extracted core; signoff sim of stab at every corner).
