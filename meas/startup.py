@@ -10,7 +10,7 @@ END_WINDOW = 0.2e-6  # the operating point is the average over the last 200 ns
 
 # bias, boost and common-mode nodes of the start-up row
 WATCHED = ["outcm", "cmfb", "vbtail", "vbbn", "vbbp", "vbdac", "vbcm", "vcm_in", "vrefn",
-           "vrefp", "vocm", "xl", "xr", "yl", "yr", "gnl", "gnr", "gpl", "gpr"]
+           "vrefp", "vocm", "xleft", "xright", "yleft", "yright", "gnl", "gnr", "gpl", "gpr"]
 
 
 def end_value(time, values):
@@ -24,8 +24,8 @@ def startup_time(table):
     of vrefn and vrefp, so a lock-up state raises WaveError and never passes."""
     time = table["time"]
     last = len(time) - 1
-    lockup = [("outcm", "vocm", CM_BAND), ("xl", "vrefn", CASCODE_BAND), ("xr", "vrefn", CASCODE_BAND),
-              ("yl", "vrefp", CASCODE_BAND), ("yr", "vrefp", CASCODE_BAND)]
+    lockup = [("outcm", "vocm", CM_BAND), ("xleft", "vrefn", CASCODE_BAND), ("xright", "vrefn", CASCODE_BAND),
+              ("yleft", "vrefp", CASCODE_BAND), ("yright", "vrefp", CASCODE_BAND)]
     for node, ref, band in lockup:
         if abs(table[node][last] - table[ref][last]) > band:
             raise WaveError(f"not started at the end of the run: {node} is "

@@ -53,10 +53,10 @@ let vcm_in = v(xcol.vcm_in)
 let vrefn = v(xcol.vrefn)
 let vrefp = v(xcol.vrefp)
 let vocm = v(xcol.vocm)
-let xl = v(xcol.xl)
-let xr = v(xcol.xr)
-let yl = v(xcol.xota.yl)
-let yr = v(xcol.xota.yr)
+let xleft = v(xcol.xl)
+let xright = v(xcol.xr)
+let yleft = v(xcol.xota.yl)
+let yright = v(xcol.xota.yr)
 let gnl = v(xcol.xota.gnl)
 let gnr = v(xcol.xota.gnr)
 let gpl = v(xcol.xota.gpl)
@@ -64,9 +64,10 @@ let gpr = v(xcol.xota.gpr)
 meas tran cm_end_v avg outcm from=11.8u to=12u
 print cm_end_v
 
-* the start-up time is read by meas/startup.py
+* the start-up time is read by meas/startup.py; wrdata takes xl and yl for plot
+* limits, so the cascode nodes are written under longer names
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat outcm cmfb vbtail vbbn vbbp vbdac vbcm vcm_in vrefn vrefp vocm xl xr yl yr gnl gnr gpl gpr
+wrdata startup.dat outcm cmfb vbtail vbbn vbbp vbdac vbcm vcm_in vrefn vrefp vocm xleft xright yleft yright gnl gnr gpl gpr
 .endc
 .end

@@ -197,8 +197,8 @@ def startup_table(end_cm, late=None):
     over 3 us instead."""
     time = [i * 1e-7 for i in range(101)]
     finals = {"vocm": 1.9, "cmfb": 2.5, "vbtail": 0.79, "vbbn": 0.8, "vbbp": 2.27, "vbdac": 2.23,
-              "vbcm": 2.5, "vcm_in": 1.44, "vrefn": 0.8, "vrefp": 2.95, "xl": 0.8, "xr": 0.8,
-              "yl": 2.95, "yr": 2.95, "gnl": 1.76, "gnr": 1.76, "gpl": 2.25, "gpr": 2.25,
+              "vbcm": 2.5, "vcm_in": 1.44, "vrefn": 0.8, "vrefp": 2.95, "xleft": 0.8, "xright": 0.8,
+              "yleft": 2.95, "yright": 2.95, "gnl": 1.76, "gnr": 1.76, "gpl": 2.25, "gpr": 2.25,
               "outcm": end_cm}
     table = {"time": time}
     for node, final in finals.items():
