@@ -98,7 +98,7 @@ layout: netlists gds
 
 pex: check-args all
 	signoff extract signoff/reeva.toml ota
-	signoff sim $(CONFIG) gain settle trim noise stab --corner $(CORNER) -j $(JOBS)
+	signoff sim $(CONFIG) gain settle trim noise stab --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # NOT BUILT YET
 

@@ -93,6 +93,181 @@ added findings 9 to 25 (below).
        beside six other ngspice runs).
      - CI wall time in the README
 
+Second round
+------------
+
+A later review read the specification and the changed plan (the drawn core, the
+capacitor array, the model, the logic sign-off and the CPU budget) and worked
+cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
+(the model, the capacitor array and the logic's own benches); their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The model took Cs, Cf and a lumped Cp, so a cross coupling of 0.125 fF
+       from inp to outp moves the transient's gain by 0.05 % and the model's by
+       10^-6.
+     - high
+     - The model solves the two-sided charge balance with the full extracted
+       capacitance matrix, and vssa shields separate the inp and inn routes.
+     - Not built yet: the model and the drawn capacitor array come later and
+       are listed in signoff/pending (``model``, ``reeva:spec:model_gain``).
+   * - 10
+     - The model took A0 at the balanced point, while the readout puts each
+       output at vocm ± 0.5 V with the input common mode 0.29 V low.
+     - high
+     - The model uses the chord gain over the readout's levels from a .dc
+       transfer, and the gain bench gets own rows at the swing ends.
+     - The gain bench's own rows (below, finding 22) are built. The model's
+       part is not built yet and is listed in signoff/pending.
+   * - 11
+     - CI took 392 CPU minutes on the first build, 196 minutes on a 2-core
+       machine against CI's 120.
+     - high
+     - A budget of 200 CPU minutes for the whole CI, with the cal run timed on
+       the extraction first.
+     - One cal run on the extracted core at tt took 130 CPU seconds (signoff
+       sim of cal at tt, no mismatch) after the logic-driven decks got back
+       trtol 7 (design notes, "Time points of the logic-driven benches"). CI's
+       wall time, CPU time and a table of CPU minutes per bench are in the
+       README.
+   * - 12
+     - The capacitor array sits in no analog configuration, so its Metal5
+       plates at minimum pitch would pass CI unseen.
+     - high
+     - signoff/capbank.toml of kind analog, and the wide-metal script on its
+       layout.
+     - Not built yet: the capacitor array comes later (signoff/pending). The
+       wide-metal script (meas/rules.py) is built and runs on the drawn core.
+   * - 13
+     - A latch offset in the behavioural column makes correct RTL fail a
+       nearest-code check.
+     - medium
+     - The logic bench expects round(x + latch offset / integration gain) and
+       also runs with the latch offset at zero.
+     - Not built yet: the logic's own bench comes later (signoff/pending).
+   * - 14
+     - ABBA for the PMOS cascode halves maps A onto A under the core's mirror,
+       so yl runs about twice as long as yr.
+     - medium
+     - The four halves of M5 and M6 form a cross-quad, each half in its own
+       n-well.
+     - layout/ota.tcl; LVS of the drawn core in signoff/ota.toml (49 devices
+       and 14 ports match). Every device layer of the GDS is an exact mirror
+       image about the core's axis; the buses that cross the axis on Metal3
+       and Metal4 are images in length only.
+   * - 15
+     - The ota configuration's gain deck held cmfb on a fixed voltage, which
+       rails the outputs, or on an ideal servo.
+     - medium
+     - tb/ota_gain.sp closes the common mode through the real cmfb, bias and
+       trim_dac with the gain bench's bleed paths, and prints no gain when the
+       operating point fell back to a transient one or sits off centre.
+     - Row ``ota_gain_dc`` of signoff/ota.toml: 103.39 dB worst at ss_hot on
+       the extracted core. signoff holds the row as met on the schematic,
+       because cmfb, bias and trim_dac have no layout, so it stands in
+       signoff/pending with a reason starting 'tool:'.
+   * - 16
+     - Once the ota loses its wire loads, a schematic noise figure has none.
+     - low
+     - The noise bench runs on the extraction.
+     - The ota has its layout key in signoff/reeva.toml, so the noise bench
+       simulates the extracted core at every corner.
+   * - 17
+     - End dummies that share diffusion with xl or xr are not dropped by LVS.
+     - low
+     - Dummies are in the schematic as drawn.
+     - design/ota.sch, boost_n.sch and boost_p.sch hold the dummies; LVS
+       matches in signoff/ota.toml.
+
+Review of the first build
+-------------------------
+
+The benches, measurement scripts and logic of the first build were read against
+the plan, and a few cases were run outside CI. These are faults of the
+verification, not of the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The settle bench took its final value 5 us after the step, inside its
+       own record, so a 0.2 % tail with tau = 200 us passed both rows.
+     - high
+     - The record runs to 25 us after the step and the final value is read
+       there, outside the 1 to 5 us tail window (design notes, "Settling
+       reference").
+     - ``settle`` bench at every corner on the extracted core; measurement
+       tests with 0.2 % tails of tau = 20 us and 200 us, which fail the
+       doublet limit (0.133 % and 0.0225 %), and the step of known tau, which
+       passes within 2 %.
+   * - 19
+     - trim.step_max_mv took abs() of each step, so a reversed step passed,
+       and the trim bench had no mismatch.
+     - high
+     - Signed steps, each above zero and at most 0.6 mV, and own rows with
+       mismatch samples.
+     - ``trim`` bench; tests with a reversed and a dead step, which fail; own
+       rows ``trim_step_mismatch`` and ``trim_range_mismatch`` (3 seeds at
+       ss_hot and ff_cold, the corners of the largest and smallest step); the
+       planted fault ``trim_msb_undersized``.
+   * - 20
+     - The stab bench drove pix and ref from ideal sources.
+     - medium
+     - pix and ref come through the pixel model.
+     - ``stab`` bench at every corner.
+   * - 21
+     - The noise estimate used fixed capacitor values, had no term for the
+       output reset sample, and gave no reason for its band.
+     - medium
+     - Capacitances come from the corner's netlist, the output sample adds
+       its kT/C, and the band is argued in the design notes ("Noise
+       estimate").
+     - ``noise`` bench at every corner on the extracted core.
+   * - 22
+     - gain.a0_low_db was printed but judged by no row, and the swing ends
+       were not measured.
+     - medium
+     - Own rows at the low end of the input window and at both swing ends.
+     - Rows ``gain_dc_low_cm``, ``gain_dc_swing_high`` and
+       ``gain_dc_swing_low``, at least 80 dB at every corner.
+   * - 23
+     - The switch flops have no reset, so s1, s2, s3 and cmsel are unknown
+       from rst_n low until clock edges arrive.
+     - high
+     - Every output known from rst_n low before any clock edge.
+     - Not built yet: the logic's reset test and own bench come later
+       (signoff/pending).
+   * - 24
+     - The leaf schematics were typed out by scripts that are not in the
+       project.
+     - low
+     - design/README.md states how each schematic was made and that the
+       files are the source.
+     - design/README.md
+   * - 25
+     - meas/stab.py broke the boost loops by booster instance, which the flat
+       extraction does not have.
+     - high
+     - The gates of every device on gnl, gnr, gpl and gpr move to a load-side
+       node, with the injection sources between (design notes, "Loop
+       breaks").
+     - ``stab`` bench at every corner on the extracted core; tests on a flat
+       and a hierarchical netlist.
+
 Case added while building
 -------------------------
 

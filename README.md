@@ -71,7 +71,7 @@ beside six other ngspice runs), timed before the bench set was fixed.
 | `make cal CORNER=ss TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
 | `make layout` | DRC and LVS of the drawn OTA core (layout/ota.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS result |
-| `make pex CORNER=tt` | extracts the drawn core (capacitance only) and reruns gain, settle, trim, noise and stab on the extraction at CORNER |
+| `make pex CORNER=tt` | extracts the drawn core (capacitance only) and reruns gain, settle, trim, noise and stab on the extraction at CORNER, without mismatch |
 | `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
