@@ -118,12 +118,12 @@ A cal run cost 5.5 CPU minutes at tt, most of it in the 10 ns after each clock
 edge, where the median step was 20 ps. ngspice lowers trtol from 7 to 1 when
 XSPICE devices are present (it says "Reducing trtol to 1 for xspice 'A' devices"),
 and `.option trtol` does not undo it. The cal, cal_step and readout decks now set
-`xtrtol=7` in their control section, which restores the default, take reltol at
-5e-4 in place of the project's 1e-4, and limit the step to 25 ns in place of 5 ns
-between edges. The power bench takes reltol at its default of 1e-3 and the same
-step limit. The start-up bench keeps reltol at 1e-4, because at 1e-3 its supply ramp
-stopped at tt with a time step too small at iref, and a step limit alone saved
-nothing there (177 against 178 CPU seconds).
+`xtrtol=7` in their control section, which restores the default, and take reltol
+at 5e-4 in place of the project's 1e-4. The power bench takes reltol at its
+default of 1e-3 and a 25 ns step limit between edges. The start-up bench keeps
+reltol at 1e-4, because at 1e-3 its supply ramp stopped at tt with a time step too
+small at iref, and a step limit alone saved nothing there (177 against 178 CPU
+seconds).
 
 We ran the decks that `signoff sim signoff/reeva.toml cal --corner tt --samples 2
 --seed 6` wrote (mismatch samples 60001 and 60002) by hand with each change
@@ -155,11 +155,15 @@ added in turn (schematic, 2026-12-25, beside other simulations):
 
 Every run ended on the same codes (1 and -2) with t_cal at 11.552 us, and the
 offsets moved by 0.4 uV at most, against a limit of 0.5 mV and a code step of
-0.41 mV. Thirty mismatch samples at reltol 1e-3 (`make mc`, extracted core) then
-lost sample 5 to a time step too small at 15.804 us, 4 ns after the last clock
-edge of the read. That deck ran through at 5e-4 (154 CPU seconds, 12,193 time
-points) and at 3e-4 (180 s), with the same code and offset (0.0716 mV) in both,
-so the decks take 5e-4. We also tried releasing rst_n six clocks earlier. The output common mode
+0.41 mV. Thirty mismatch samples at reltol 1e-3 with the 25 ns limit (`make mc`,
+extracted core) then lost sample 5 to a time step too small at 15.804 us, 4 ns
+after a clock edge of the final read. That deck ran through at 5e-4 and at 3e-4
+with the same code and offset (0.0716 mV). A second `make mc` at 5e-4 with the
+25 ns limit lost samples 25 and 28, again at clock edges (15.305 us, and 10.8 us
+with "trouble with node iref"). Both decks ran through at 5e-4 with the step
+limit back at 5 ns. With `rshunt=1e12` added and the 25 ns limit kept, sample 25
+ran through and sample 28 stopped as before. The decks therefore keep the 5 ns
+limit. We also tried releasing rst_n six clocks earlier. The output common mode
 was then still 190 mV below vocm at the release, after the read at vcm_in, and the
 offsets moved by 1.4 uV, so the reset keeps its eight clocks.
 

@@ -41,12 +41,11 @@ set num_threads=1
 * TOLERANCES
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the time
 * points at every clock edge. xtrtol sets it back to the default of 7, with reltol
-* at 5e-4 and a 25 ns step limit between edges (design notes, "Time points of the
-* logic-driven benches").
+* at 5e-4 (design notes, "Time points of the logic-driven benches").
 set xtrtol=7
 option reltol=5e-4
 save outp outn caldone u5 u4 u3 u2 u1 u0
-tran 5n 15.85u 0 25n
+tran 5n 15.85u
 meas tran tdone when v(caldone)=0.6 rise=1
 let t_cal_us = (tdone - 2.851u)*1e6
 let code = 32*(v(u5)[length(time)-1] gt 0.6) + 16*(v(u4)[length(time)-1] gt 0.6) + 8*(v(u3)[length(time)-1] gt 0.6) + 4*(v(u2)[length(time)-1] gt 0.6) + 2*(v(u1)[length(time)-1] gt 0.6) + (v(u0)[length(time)-1] gt 0.6) - 32

@@ -48,12 +48,11 @@ set num_threads=1
 * TOLERANCES
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the time
 * points at every clock edge. xtrtol sets it back to the default of 7, with reltol
-* at 5e-4 and a 25 ns step limit between edges (design notes, "Time points of the
-* logic-driven benches").
+* at 5e-4 (design notes, "Time points of the logic-driven benches").
 set xtrtol=7
 option reltol=5e-4
 save outp outn pix ref caldone xcol.vocm u5 u4 u3 u2 u1 u0
-tran 5n 19.45u 0 25n
+tran 5n 19.45u
 meas tran cm_reset avg v(outp) from=12.8u to=13.0u
 meas tran vocm_v avg v(xcol.vocm) from=12.8u to=13.0u
 meas tran tdone when v(caldone)=0.6 rise=1
