@@ -4,8 +4,8 @@ import sys
 from waves import WaveError, average, waveform
 
 # read windows of tb/cal_sequence.sp, the last clock of each read
-PRE_READ = (0.95e-6, 1.15e-6)
-POST_READ = (15.65e-6, 15.85e-6)
+PRE_READ = (1.75e-6, 1.95e-6)
+POST_READ = (17.2e-6, 17.4e-6)
 
 
 def offset_mv(x, y, window):

@@ -8,15 +8,15 @@ Vddd vddd 0 {vddd}
 Iref vdda iref 10u
 
 * CLOCK AND CONTROLS
-* Each read lasts six clocks. The common mode then sits within 9 % of its step
-* between vocm and vcm_in, which moves the offset by a few uV. rst_n is released
-* eight clocks after the pre-trim read, and every control edge sits 50 ns from a
-* clock edge, away from the bridges' delays.
+* The pre-trim read lasts ten clocks and the final read nine. At ff_hot the
+* final read still moved by 0.4 mV in its sixth clock. rst_n is released eight
+* clocks after the pre-trim read, and every control edge sits 50 ns from a clock
+* edge, away from the bridges' delays.
 Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n)
 Rclk clk_src clk 50
-Vrstn rstn 0 PWL(0 0 2.85u 0 2.851u {vddd})
+Vrstn rstn 0 PWL(0 0 3.65u 0 3.651u {vddd})
 Vcolrst colrst 0 0
-Vread readreq 0 PWL(0 {vddd} 1.15u {vddd} 1.151u 0 14.65u 0 14.651u {vddd})
+Vread readreq 0 PWL(0 {vddd} 1.95u {vddd} 1.951u 0 15.45u 0 15.451u {vddd})
 
 * PIXEL AND REFERENCE LINES
 Vpix vpix 0 {vdd}
@@ -41,13 +41,13 @@ set num_threads=1
 * TOLERANCES
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the time
 * points at every clock edge. xtrtol sets it back to the default of 7, with reltol
-* at 5e-4 (design notes, "Time points of the logic-driven benches").
+* at its default of 1e-3 (design notes, "Time points of the logic-driven benches").
 set xtrtol=7
-option reltol=5e-4
+option reltol=1e-3
 save outp outn caldone u5 u4 u3 u2 u1 u0
-tran 5n 15.85u
+tran 5n 17.4u
 meas tran tdone when v(caldone)=0.6 rise=1
-let t_cal_us = (tdone - 2.851u)*1e6
+let t_cal_us = (tdone - 3.651u)*1e6
 let code = 32*(v(u5)[length(time)-1] gt 0.6) + 16*(v(u4)[length(time)-1] gt 0.6) + 8*(v(u3)[length(time)-1] gt 0.6) + 4*(v(u2)[length(time)-1] gt 0.6) + 2*(v(u1)[length(time)-1] gt 0.6) + (v(u0)[length(time)-1] gt 0.6) - 32
 print t_cal_us code
 
