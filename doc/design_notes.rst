@@ -171,6 +171,19 @@ Samples 5 and 28 ran through so (131 and 134 CPU seconds against about 160 at
 was then still 190 mV below vocm at the release, after the read at vcm_in, and the
 offsets moved by 1.4 uV, so the reset keeps its eight clocks.
 
+Read length of the calibration decks
+------------------------------------
+
+To save time points the pre-trim and final reads of the cal decks were cut from
+ten and nine clocks to six each. CI then failed offset_cal at ff_hot, with 3 of 8
+seeds over 0.5 mV and the worst at 0.84 mV (extracted core, CI run of efac9fa).
+The final read starts from the output that the last open-loop integration left,
+170 mV off at ff_hot, and the differential recovers with the common-mode loop, at
+about 290 ns a decade there against 200 ns at tt. In its sixth clock it still
+moved by 0.4 mV, so the offset was read before it had settled. The reads are
+back at ten and nine clocks, as in the first build, whose 40 samples stayed
+within 0.228 mV.
+
 Settling reference
 ------------------
 
@@ -268,3 +281,27 @@ extraction of the drawn core the same script reads 101.4 degrees for the gain-of
 loop and 87.8 for the CM loop at tt, and the boost loops' smallest margin is
 62.2 degrees at tt and 58.9 degrees at ff_cold, the worst of the five corners
 (extracted core; signoff sim of stab at every corner).
+
+Operating point at the swing ends
+---------------------------------
+
+The gain at the swing ends is read from an operating point in which the Cf bleed
+paths hold outp at vocm + 0.5 V and outn at vocm - 0.5 V, then the reverse. At
+ss_cold on the extracted core, Newton, gmin stepping and source stepping all
+fail there, and the transient fallback, which the bench rejects, failed as well
+for the low end (CI run of efac9fa). The balanced point and the low end of the
+input window converge at every corner. We tried three ways, each on the CI deck
+of ss_cold run by hand:
+
+- stepping the bleed voltages by 0.1 V with `alter` and an `op` at each step, so
+  that each point might start from the last one: every step fell back to the
+  transient as before, because the options of the configuration skip the first
+  Newton pass;
+- a starting guess that follows the swing on outp, outn, inp and inn: the high end
+  converged only through the transient fallback (106.7 dB) and the low end not at
+  all;
+- itl1 and itl6 at 1000: no change.
+
+The swing ends are now a bench of their own (gain_swing), so that the balanced
+gain and the low end stay measured at ss_cold, and the two swing rows at ss_cold
+stand in signoff/pending.

@@ -8,18 +8,21 @@ from collections import defaultdict
 
 
 def run_seconds(folder):
-    deck = os.path.join(folder, "run.sp")
-    log = os.path.join(folder, "run.log")
-    if not (os.path.exists(deck) and os.path.exists(log)):
-        return None
-    return os.path.getmtime(log) - os.path.getmtime(deck)
+    """From the deck that signoff writes first to the log that the run writes
+    last: run.sp and run.log for a deck, cells.spice and command.log for a command."""
+    for first, last in (("run.sp", "run.log"), ("cells.spice", "command.log")):
+        start = os.path.join(folder, first)
+        end = os.path.join(folder, last)
+        if os.path.exists(start) and os.path.exists(end):
+            return os.path.getmtime(end) - os.path.getmtime(start)
+    return None
 
 
 def main():
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
     totals = defaultdict(lambda: [0, 0.0])
     for path, folders, files in os.walk(root):
-        if "run.log" not in files:
+        if "run.log" not in files and "command.log" not in files:
             continue
         seconds = run_seconds(path)
         if seconds is None:
