@@ -297,10 +297,11 @@ of ss_cold run by hand:
   that each point might start from the last one: every step fell back to the
   transient as before, because the options of the configuration skip the first
   Newton pass;
-- a starting guess that follows the swing on outp, outn, inp and inn: the high end
+- a starting guess that follows the swing on outp and outn: the high end
   converged only through the transient fallback (106.7 dB) and the low end not at
   all;
-- itl1 and itl6 at 1000: no change.
+- itl1 and itl6 at 1000, set in the control section: the balanced point then
+  failed too.
 
 The swing ends are now a bench of their own (gain_swing), so that the balanced
 gain and the low end stay measured at ss_cold, and the two swing rows at ss_cold
