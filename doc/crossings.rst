@@ -101,6 +101,10 @@ Results
 -------
 
 Every figure is from the schematic, at the run named by its crossing and bench above.
+The cal deck of that commit read the offset over six clocks with a 25 ns step
+limit. Both were changed afterwards (design notes, "Read length of the calibration
+decks"), and the cal runs here, without mismatch, show the sequence and its time
+rather than an offset.
 
 .. list-table::
    :header-rows: 1
