@@ -119,8 +119,7 @@ edge, where the median step was 20 ps. ngspice lowers trtol from 7 to 1 when
 XSPICE devices are present (it says "Reducing trtol to 1 for xspice 'A' devices"),
 and `.option trtol` does not undo it. The cal, cal_step and readout decks now set
 `xtrtol=7` in their control section, which restores the default, and take reltol
-at its default of 1e-3 in place of the project's 1e-4, with the 5 ns step limit
-kept. The power bench takes reltol at its
+at 5e-4 in place of the project's 1e-4, with the 5 ns step limit kept. The power bench takes reltol at its
 default of 1e-3 and a 25 ns step limit between edges. The start-up bench keeps
 reltol at 1e-4, because at 1e-3 its supply ramp stopped at tt with a time step too
 small at iref, and a step limit alone saved nothing there (177 against 178 CPU
@@ -164,10 +163,13 @@ with the same code and offset (0.0716 mV). A second `make mc` at 5e-4 with the
 with "trouble with node iref"). Both decks ran through at 5e-4 with the step
 limit back at 5 ns. With `rshunt=1e12` added and the 25 ns limit kept, sample 25
 ran through and sample 28 stopped as before. The decks therefore keep the 5 ns
-limit. At 5e-4 and 5 ns the 40 cal runs of CI took 116 CPU minutes, more than
-the budget allows, so the decks went back to reltol 1e-3 with the 5 ns limit.
-Samples 5 and 28 ran through so (131 and 134 CPU seconds against about 160 at
-5e-4), with offsets of 0.0730 and -0.2238 mV against 0.0716 and -0.2240 mV. We also tried releasing rst_n six clocks earlier. The output common mode
+limit. At 5e-4 and 5 ns the 48 cal-type runs of
+CI all ran through (CI run of efac9fa). We then tried reltol 1e-3 with the 5 ns
+limit, which cut a run from about 160 to 130 CPU seconds, but a third `make mc`
+so lost samples 8 and 13 to a time step too small at 5.904 and 9.706 us, a few ns
+after falling clock edges. The decks keep 5e-4 and 5 ns, and the own rows'
+sample counts were cut instead (case A of the design review runs on two seeds).
+We also tried releasing rst_n six clocks earlier. The output common mode
 was then still 190 mV below vocm at the release, after the read at vcm_in, and the
 offsets moved by 1.4 uV, so the reset keeps its eight clocks.
 

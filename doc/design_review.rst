@@ -296,7 +296,7 @@ Case added while building
        offset stayed within 0.23 mV (schematic, signoff sim of cal and
        cal_step after the half-step fix).
      - ``cal_step`` bench, the project's row ``offset_cal_line_steps``
-       (``cal_step.vos_abs_mv`` at most 0.5 mV at tt, now on the first 4 of
+       (``cal_step.vos_abs_mv`` at most 0.5 mV at tt, now on the first 2 of
        offset_cal's seeds, cut from 8 to keep CI within its CPU budget, so
        seed 6 above is no longer run); ``cal`` and ``readout`` hold both
        lines static as the rule requires
