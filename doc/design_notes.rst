@@ -171,7 +171,10 @@ after falling clock edges. The decks keep 5e-4 and 5 ns, and the own rows'
 sample counts were cut instead (case A of the design review runs on two seeds).
 We also tried releasing rst_n six clocks earlier. The output common mode
 was then still 190 mV below vocm at the release, after the read at vcm_in, and the
-offsets moved by 1.4 uV, so the reset keeps its eight clocks.
+offsets moved by 1.4 uV. The common mode is back within 0.5 mV of vocm 1.35 us
+after the read, so the reset now lasts six clocks and the first integration
+starts 1.6 us after the read. The readout bench takes reltol 1e-3, which its five
+runs of CI ran through, and the start-up bench 3e-4.
 
 Read length of the calibration decks
 ------------------------------------

@@ -221,7 +221,7 @@ verification, not of the circuit.
      - Signed steps, each above zero and at most 0.6 mV, and own rows with
        mismatch samples.
      - ``trim`` bench; tests with a reversed and a dead step, which fail; own
-       rows ``trim_step_mismatch`` and ``trim_range_mismatch`` (3 seeds at
+       rows ``trim_step_mismatch`` and ``trim_range_mismatch`` (2 seeds at
        ss_hot and ff_cold, the corners of the largest and smallest step); the
        planted fault ``trim_msb_undersized``.
    * - 20

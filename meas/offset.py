@@ -5,7 +5,7 @@ from waves import WaveError, average, waveform
 
 # read windows of tb/cal_sequence.sp, the last clock of each read
 PRE_READ = (1.75e-6, 1.95e-6)
-POST_READ = (17.2e-6, 17.4e-6)
+POST_READ = (16.8e-6, 17.0e-6)
 
 
 def offset_mv(x, y, window):

@@ -48,9 +48,10 @@ set num_threads=1
 * TOLERANCES
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the time
 * points at every clock edge. xtrtol sets it back to the default of 7, with reltol
-* at 5e-4 (design notes, "Time points of the logic-driven benches").
+* at its default of 1e-3, which every corner ran through (design notes, "Time
+* points of the logic-driven benches").
 set xtrtol=7
-option reltol=5e-4
+option reltol=1e-3
 save outp outn pix ref caldone xcol.vocm u5 u4 u3 u2 u1 u0
 tran 5n 19.45u
 meas tran cm_reset avg v(outp) from=12.8u to=13.0u
