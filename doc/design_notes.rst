@@ -173,7 +173,7 @@ We also tried releasing rst_n six clocks earlier. The output common mode
 was then still 190 mV below vocm at the release, after the read at vcm_in, and the
 offsets moved by 1.4 uV. The common mode is back within 0.5 mV of vocm 1.35 us
 after the read, so the reset now lasts six clocks and the first integration
-starts 1.6 us after the read. The readout bench takes reltol 1e-3, which its five
+starts 1.7 us after the read. The readout bench takes reltol 1e-3, which its five
 runs of CI ran through, and the start-up bench 3e-4.
 
 Read length of the calibration decks
@@ -185,9 +185,10 @@ seeds over 0.5 mV and the worst at 0.84 mV (extracted core, CI run of efac9fa).
 The final read starts from the output that the last open-loop integration left,
 170 mV off at ff_hot, and the differential recovers with the common-mode loop, at
 about 290 ns a decade there against 200 ns at tt. In its sixth clock it still
-moved by 0.4 mV, so the offset was read before it had settled. The reads are
-back at ten and nine clocks, as in the first build, whose 40 samples stayed
-within 0.228 mV.
+moved by 0.4 mV, so the offset was read before it had settled. The final read
+is back at nine clocks, as in the first build, whose 40 samples stayed within
+0.228 mV. The pre-trim read, which feeds only the reported pre-trim sigma, lasts
+eight clocks.
 
 Settling reference
 ------------------
