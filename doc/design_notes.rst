@@ -176,6 +176,14 @@ after the read, so the reset now lasts six clocks and the first integration
 starts 1.7 us after the read. The readout bench takes reltol 1e-3, which its five
 runs of CI ran through, and the start-up bench 3e-4.
 
+The logic-driven decks are not yet robust at these tolerances. The final `make mc`
+at reltol 5e-4 and 5 ns (30 samples at tt, extracted core) lost sample 13 to a
+time step too small at 8.905 us, 5 ns after a falling clock edge, where the
+integrations start. Every failure seen so far sits 4 to 6 ns after a clock edge
+and names no node, or names iref. The 48 cal-type decks of CI, with their fixed
+seeds, run through. Finding the node that stops Newton there is open, and so is
+a robust setting that fits the CPU budget.
+
 Read length of the calibration decks
 ------------------------------------
 

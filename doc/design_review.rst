@@ -133,11 +133,12 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
      - high
      - A budget of 200 CPU minutes for the whole CI, with the cal run timed on
        the extraction first.
-     - One cal run on the extracted core at tt took 130 CPU seconds (signoff
-       sim of cal at tt, no mismatch) after the logic-driven decks got back
-       trtol 7 (design notes, "Time points of the logic-driven benches"). CI's
-       wall time, CPU time and a table of CPU minutes per bench are in the
-       README.
+     - One cal run on the extracted core at tt took 2.95 CPU minutes (signoff
+       sim of cal at tt, no mismatch, reltol 5e-4) after the logic-driven decks
+       got back trtol 7 (design notes, "Time points of the logic-driven
+       benches"). CI's wall time, CPU time and a table of minutes per bench are
+       in the README. The total is not yet within the budget with margin; it
+       stands in signoff/pending while it is not.
    * - 12
      - The capacitor array sits in no analog configuration, so its Metal5
        plates at minimum pitch would pass CI unseen.

@@ -25,42 +25,102 @@ ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-ab61e6f with an empty HOME, 2026-12-25, whose `signoff run` ended SIGNOFF OPEN
-(CI wall time 49 min on 8 cores). The run before it, of d63d6c0, took 39 min and
-gave the same figures to the digits shown. Source "schematic" means ngspice on the xschem
-netlists of the transistor schematics, with the logic built from
-rtl/reeva_ctrl.sv by Verilator where the bench runs it; no figure here comes from
-an extracted layout or from the model, neither of which exists yet. Worst is over
-every corner that the row names, and over 8 mismatch seeds a corner where it has
-samples.
+36164ae with an empty HOME, 2026-12-25. Both configurations ended SIGNOFF OPEN,
+every failing item being listed in signoff/pending. The OTA core is drawn
+(layout/ota.tcl), and every bench simulates its extraction (capacitance only,
+`signoff extract`) with the other cells from their schematics and the logic
+built from rtl/reeva_ctrl.sv by Verilator where the bench runs it. signoff words
+such a row "met on the schematic", because cells other than the ota have no
+layout. No figure comes from the model, which does not exist yet. Worst is over
+every corner that the row names, and over the mismatch samples of a corner where
+the row has samples.
 
-| row | figure | worst | limit | where | source |
-|---|---|---|---|---|---|
-| func_typ | readout.gain | 3.9999 | 3.96 to 4.04 | tt | schematic and logic |
-| func_corners | readout.gain | 3.9999 | 3.96 to 4.04 | ss_hot (all five 3.9999) | schematic and logic |
-| offset_cal | cal.vos_abs_mv | 0.228 mV | at most 0.5 | tt seed 6 | schematic and logic |
-| cal_time | cal.t_cal_us | 11.55 us | at most 12 | every corner | schematic and logic |
-| trim_range | trim.range_mv | 11.68 mV | at least 10 | ff_cold | schematic |
-| trim_step | trim.step_max_mv | 0.444 mV | at most 0.6 | ss_hot | schematic |
-| gain_dc | gain.a0_db | 103.3 dB | at least 80 | ss_hot | schematic (row asks for the extracted core, not drawn yet) |
-| pm_loop | stab.pm_deg | 87.8 deg | at least 60 | ff_cold | schematic (row asks for the extracted core) |
-| doublet | settle.tail_pct | 4.9e-6 % | at most 0.01 | tt | schematic (row asks for the extracted core) |
-| settle | settle.t_settle_ns | 364.6 ns | at most 500 | ss_hot | schematic (row asks for the extracted core) |
-| noise | noise.vn_in_uv | 130.4 uV rms | at most 250 | ff_hot | schematic, .noise plus a kT/C estimate |
-| power | power.p_mw | 0.442 mW | at most 0.7 | tt | schematic |
-| cm_loop | stab.pm_cm_deg | 86.6 deg | at least 45 | ss_cold | schematic |
-| boost_loops | stab.pm_boost_deg | 65.0 deg | at least 45 | ff_cold | schematic |
-| startup | startup.t_us | 8.11 us | at most 10 | ss_cold | schematic |
-| offset_cal_line_steps (own) | cal_step.vos_abs_mv | 0.226 mV | at most 0.5 | tt seed 6 | schematic and logic |
-| gain_dc_stretch | gain.a0_db | 103.3 dB | at least 95 | ss_hot | schematic |
-| offset_cal_stretch | cal.vos_abs_mv | 0.228 mV, missed | at most 0.2 | tt seed 6, 4 of 40 over | schematic and logic |
-| offset_pre_sigma | cal.vos_pre_mv | 1.73 mV | reported | tt | schematic |
-| offset_post_sigma | cal.vos_mv | 0.136 mV | reported | tt | schematic and logic |
-| model_gain, logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | open in signoff/pending |
+| row | figure | worst | limit | where |
+|---|---|---|---|---|
+| func_typ | readout.gain | 4.0102 | 3.96 to 4.04 | tt |
+| func_corners | readout.gain | 4.0113 | 3.96 to 4.04 | ff_cold |
+| offset_cal | cal.vos_abs_mv | 0.2424 mV | at most 0.5 | ff_hot sample 3 |
+| cal_time | cal.t_cal_us | 11.552 us | at most 12 | ss_cold sample 5 |
+| trim_range | trim.range_mv | 11.678 mV | at least 10 | ff_cold |
+| trim_step | trim.step_max_mv | 0.4443 mV | at most 0.6 | ss_hot |
+| gain_dc | gain.a0_db | 103.37 dB | at least 80 | ss_hot |
+| pm_loop | stab.pm_deg | 99.88 deg | at least 60 | ff_hot |
+| doublet | settle.tail_pct | 9.5e-5 % | at most 0.01 | ff_hot |
+| settle | settle.t_settle_ns | 365.0 ns | at most 500 | ss_hot |
+| noise | noise.vn_in_uv | 141.0 uV rms | at most 250 | ff_hot (.noise plus kT/C estimate) |
+| power | power.p_mw | 0.442 mW | at most 0.7 | tt |
+| cm_loop | stab.pm_cm_deg | 87.3 deg | at least 45 | ss_cold |
+| boost_loops | stab.pm_boost_deg | 58.9 deg | at least 45 | ff_cold |
+| startup | startup.t_us | 8.112 us | at most 10 | ss_cold |
+| offset_cal_line_steps (own) | cal_step.vos_abs_mv | 0.1376 mV | at most 0.5 | tt sample 1 (2 seeds) |
+| gain_dc_low_cm (own) | gain.a0_low_db | 104.93 dB | at least 80 | ss_hot |
+| gain_dc_swing_high (own) | gain_swing.a0_swing_high_db | not measured at ss_cold | at least 80 | open in signoff/pending |
+| gain_dc_swing_low (own) | gain_swing.a0_swing_low_db | not measured at ss_cold | at least 80 | open in signoff/pending |
+| trim_step_mismatch (own) | trim.step_max_mv | 0.4664 mV | at most 0.6 | ss_hot sample 1 |
+| trim_range_mismatch (own) | trim.range_mv | 11.462 mV | at least 10 | ff_cold sample 2 |
+| latchup_tie (own) | rules.lub_max_um | 16.071 um | at most 20 | drawn core |
+| wide_metal_space (own) | rules.wide_space_margin_um | 0.085 um | at least 0 | drawn core |
+| ota_gain_dc (signoff/ota.toml) | ota_gain.a0_db | 103.39 dB | at least 80 | ss_hot; open in signoff/pending (tool) |
+| gain_dc_stretch | gain.a0_db | 103.37 dB | at least 95 | ss_hot |
+| offset_cal_stretch | cal.vos_abs_mv | 0.2424 mV, missed | at most 0.2 | ff_hot sample 3, 7 of 40 over |
+| offset_pre_sigma | cal.vos_pre_mv | 0.967 mV | reported | tt |
+| offset_post_sigma | cal.vos_mv | 0.139 mV | reported | tt |
+| model_gain, logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | open in signoff/pending |
 
-One cal run at ss_cold, -20 C, seed 7, took 5 min 20 s on one core
-(`make cal CORNER=ss_cold TEMP=-20 SEED=7 JOBS=1`, two samples in 10 min 40 s
-beside six other ngspice runs), timed before the bench set was fixed.
+The drawn core (doc/ota_layout.png) covers 11,794 um2, with zero DRC errors and
+an LVS match of 49 devices and 14 ports in the same run (signoff/ota.toml). The
+settling waveform at ss_hot, the slowest corner, is doc/settle.png, drawn by
+doc/plot_settle.py from that run's settle bench.
+
+The readout gain is 4.010 on the extracted core, against 3.9999 on the schematic
+in the first build. The difference came with the extraction and is within the
+limits; it has not been traced to particular capacitances yet.
+
+### Mismatch run
+
+`make mc` (the cal bench at 30 fixed seeds at tt, extracted core, commit 33030fc,
+2026-12-25, 85 CPU minutes on 8 cores) gave 29 values and lost sample 13 to a time
+step too small in ngspice (design notes, "Time points of the logic-driven
+benches"), so the run ends unmeasured and stands in signoff/pending. Over the 29
+samples the offset after calibration was at most 0.237 mV in magnitude (sample 7,
+limit 0.5), with a mean of 0.002 mV and a sigma of 0.134 mV; 4 of 29 were over the
+0.2 mV stretch. The pre-trim offset had a sigma of 1.12 mV, and every calibration
+was done 11.552 us after reset release.
+
+### CPU
+
+CI's wall time was 26 min 41 s on 8 cores, and `make test` (the measurement-script
+tests and both `signoff run`s) took 201.4 (12,061 s user and 25 s system) CPU minutes, user plus system, as
+`.ci/run` prints it. A 2-core machine would take about 101 minutes. The table
+gives the wall minutes of each bench's runs, each one ngspice thread, summed
+from the run folders by `python3 doc/run_times.py build/signoff`; with eight runs
+on eight cores a run's wall time is close to its CPU time.
+
+| configuration | bench | runs | minutes |
+|---|---|---|---|
+| ota | ota_gain | 5 | 0.4 |
+| reeva | cal | 40 | 129.8 |
+| reeva | cal_step | 2 | 5.6 |
+| reeva | gain | 5 | 1.2 |
+| reeva | gain_swing | 5 | 4.7 |
+| reeva | noise | 5 | 2.7 |
+| reeva | power | 1 | 0.8 |
+| reeva | readout | 5 | 15.2 |
+| reeva | rules | 1 | 0.0 |
+| reeva | settle | 5 | 5.0 |
+| reeva | stab | 5 | 3.0 |
+| reeva | startup | 5 | 15.8 |
+| reeva | trim | 14 | 16.8 |
+| all | | 98 | 201.0 |
+
+The total is 1.4 minutes over the budget of 200 and stands in signoff/pending.
+The same commit's cal runs varied by 15 % between CI runs here (tt sample 1 took
+2.64 minutes in one run and 3.22 in the next with 3 % fewer time points), so the
+margin is not there yet. One cal run on the extracted core at tt without
+mismatch, beside three other simulations, took 2.95 CPU minutes (`signoff sim
+signoff/reeva.toml cal --corner tt --samples 0 -j 1`, at reltol 5e-4, before the
+reset was shortened by two clocks); the design notes ("Time points of the
+logic-driven benches") give the levers that were taken and those that failed.
 
 ## Commands
 
@@ -117,4 +177,4 @@ a line step during an integration adds to the offset that the latch reads.
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
 | signoff/ | configurations (the column, and the drawn core alone), the locked limits and the open items |
-| doc/ | design review, design notes, the crossings and the plots |
+| doc/ | design review, design notes, the crossings record, the plots and their scripts |
