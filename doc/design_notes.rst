@@ -195,8 +195,9 @@ The final read starts from the output that the last open-loop integration left,
 about 290 ns a decade there against 200 ns at tt. In its sixth clock it still
 moved by 0.4 mV, so the offset was read before it had settled. The final read
 is back at nine clocks, as in the first build, whose 40 samples stayed within
-0.228 mV. The pre-trim read, which feeds only the reported pre-trim sigma, lasts
-eight clocks.
+0.228 mV. A pre-trim read cut to eight clocks (CI run of 63d9b7f, 175 CPU
+minutes in all) lost ff_cold sample 4 to a time step too small at 2.504 us, in
+the reset after the read, so the pre-trim read stays at ten clocks.
 
 Settling reference
 ------------------

@@ -4,8 +4,8 @@ import sys
 from waves import WaveError, average, waveform
 
 # read windows of tb/cal_sequence.sp, the last clock of each read
-PRE_READ = (1.35e-6, 1.55e-6)
-POST_READ = (16.4e-6, 16.6e-6)
+PRE_READ = (1.75e-6, 1.95e-6)
+POST_READ = (16.8e-6, 17.0e-6)
 
 
 def offset_mv(x, y, window):

@@ -8,16 +8,16 @@ Vddd vddd 0 {vddd}
 Iref vdda iref 10u
 
 * CLOCK AND CONTROLS
-* The pre-trim read lasts eight clocks and the final read nine. At ff_hot the
+* The pre-trim read lasts ten clocks and the final read nine. At ff_hot the
 * final read still moved by 0.4 mV in its sixth clock. rst_n is released six
 * clocks after the pre-trim read, and the first integration starts two clocks
 * later, when the common mode is back at vocm. Every control edge sits 50 ns from
 * a clock edge, away from the bridges' delays.
 Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n)
 Rclk clk_src clk 50
-Vrstn rstn 0 PWL(0 0 2.85u 0 2.851u {vddd})
+Vrstn rstn 0 PWL(0 0 3.25u 0 3.251u {vddd})
 Vcolrst colrst 0 0
-Vread readreq 0 PWL(0 {vddd} 1.55u {vddd} 1.551u 0 14.65u 0 14.651u {vddd})
+Vread readreq 0 PWL(0 {vddd} 1.95u {vddd} 1.951u 0 15.05u 0 15.051u {vddd})
 
 * PIXEL AND REFERENCE LINES
 Vpix vpix 0 {vdd}
@@ -46,9 +46,9 @@ set num_threads=1
 set xtrtol=7
 option reltol=5e-4
 save outp outn caldone u5 u4 u3 u2 u1 u0
-tran 5n 16.6u
+tran 5n 17u
 meas tran tdone when v(caldone)=0.6 rise=1
-let t_cal_us = (tdone - 2.851u)*1e6
+let t_cal_us = (tdone - 3.251u)*1e6
 let code = 32*(v(u5)[length(time)-1] gt 0.6) + 16*(v(u4)[length(time)-1] gt 0.6) + 8*(v(u3)[length(time)-1] gt 0.6) + 4*(v(u2)[length(time)-1] gt 0.6) + 2*(v(u1)[length(time)-1] gt 0.6) + (v(u0)[length(time)-1] gt 0.6) - 32
 print t_cal_us code
 

@@ -8,8 +8,8 @@ Reeva calibration with line steps: the pixel line falls during one trial, the re
 * integration and the reference line 0.25 V in the middle of the bit-2 integration,
 * each 50 ns from a clock edge with a 10 ns edge. The interface asks for static lines
 * during calibration; this bench shows what a step does there.
-Vfd fd 0 PWL(0 2.6 5.75u 2.6 5.76u 2.1)
-Vfdr fdr 0 PWL(0 2.6 9.35u 2.6 9.36u 2.35)
+Vfd fd 0 PWL(0 2.6 6.15u 2.6 6.16u 2.1)
+Vfdr fdr 0 PWL(0 2.6 9.75u 2.6 9.76u 2.35)
 
 .include cal_sequence.sp
 .end

@@ -36,14 +36,14 @@ def read_offset(pre_mv, post_mv, dt=10e-9):
     """Differential output of the cal bench: each read settles from 20 mV
     towards the offset with a 100 ns time constant."""
     rows = []
-    for index in range(round(16.6e-6 / dt) + 1):
+    for index in range(round(17.0e-6 / dt) + 1):
         t = index * dt
-        if t < 1.6e-6:
+        if t < 2e-6:
             v = pre_mv + (20 - pre_mv) * math.exp(-t / 100e-9)
-        elif t < 14.65e-6:
+        elif t < 15.05e-6:
             v = 50.0
         else:
-            v = post_mv + (20 - post_mv) * math.exp(-(t - 14.65e-6) / 100e-9)
+            v = post_mv + (20 - post_mv) * math.exp(-(t - 15.05e-6) / 100e-9)
         rows.append((t, v / 1000))
     return rows
 

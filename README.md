@@ -79,7 +79,8 @@ limits; it has not been traced to particular capacitances yet.
 ### Mismatch run
 
 `make mc` (the cal bench at 30 fixed seeds at tt, extracted core, commit 33030fc,
-2026-12-25, 85 CPU minutes on 8 cores) gave 29 values and lost sample 13 to a time
+whose pre-trim read was two clocks shorter than now, 2026-12-25, 85 CPU minutes
+on 8 cores) gave 29 values and lost sample 13 to a time
 step too small in ngspice (design notes, "Time points of the logic-driven
 benches"), so the run ends unmeasured and stands in signoff/pending. Over the 29
 samples the offset after calibration was at most 0.237 mV in magnitude (sample 7,
@@ -90,8 +91,8 @@ was done 11.552 us after reset release.
 ### CPU
 
 CI's wall time was 26 min 41 s on 8 cores, and `make test` (the measurement-script
-tests and both `signoff run`s) took 201.4 (12,061 s user and 25 s system) CPU minutes, user plus system, as
-`.ci/run` prints it. A 2-core machine would take about 101 minutes. The table
+tests and both `signoff run`s) took 201.4 CPU minutes (12,061 s user and 25 s system), as `.ci/run`
+prints it. A 2-core machine would take about 101 minutes. The table
 gives the wall minutes of each bench's runs, each one ngspice thread, summed
 from the run folders by `python3 doc/run_times.py build/signoff`; with eight runs
 on eight cores a run's wall time is close to its CPU time.
@@ -114,13 +115,15 @@ on eight cores a run's wall time is close to its CPU time.
 | all | | 98 | 201.0 |
 
 The total is 1.4 minutes over the budget of 200 and stands in signoff/pending.
-The same commit's cal runs varied by 15 % between CI runs here (tt sample 1 took
-2.64 minutes in one run and 3.22 in the next with 3 % fewer time points), so the
-margin is not there yet. One cal run on the extracted core at tt without
-mismatch, beside three other simulations, took 2.95 CPU minutes (`signoff sim
-signoff/reeva.toml cal --corner tt --samples 0 -j 1`, at reltol 5e-4, before the
-reset was shortened by two clocks); the design notes ("Time points of the
-logic-driven benches") give the levers that were taken and those that failed.
+The run before it, of 83b4f71 with a longer reset, took 205 CPU minutes, and the
+same cal deck took 2.64 minutes at tt sample 1 in one run and 3.22 in another
+with 3 % fewer time points, so run-to-run spread on this machine is larger than
+the miss. A later run with the pre-trim read two clocks shorter took 175 CPU
+minutes but lost one calibration to a time step too small, and that change was
+taken back (design notes, "Read length of the calibration decks"). One cal run
+on the extracted core at tt without mismatch, beside three other simulations,
+took 2.95 CPU minutes (`signoff sim signoff/reeva.toml cal --corner tt --samples
+0 -j 1`, at reltol 5e-4, before the reset was shortened by two clocks).
 
 ## Commands
 
