@@ -90,40 +90,31 @@ was done 11.552 us after reset release.
 
 ### CPU
 
-CI's wall time was 26 min 41 s on 8 cores, and `make test` (the measurement-script
-tests and both `signoff run`s) took 201.4 CPU minutes (12,061 s user and 25 s system), as `.ci/run`
-prints it. A 2-core machine would take about 101 minutes. The table
-gives the wall minutes of each bench's runs, each one ngspice thread, summed
-from the run folders by `python3 doc/run_times.py build/signoff`; with eight runs
-on eight cores a run's wall time is close to its CPU time.
+The last CI run, `.ci/run` on a clean clone of 243f2e7 (the same circuits, benches
+and rows as 36164ae above), ended SIGNOFF OPEN for both configurations in 21 min
+on 8 cores, and `make test` took 160.1 CPU minutes (9,591 s user and 17 s system)
+as `.ci/run` prints it, about 80 minutes on a 2-core machine. The runs of 36164ae
+and 83b4f71 took 201.4 and 205 CPU minutes on the same decks and rows, so the
+spread between runs on this machine is about 20 %. The table gives the wall
+minutes of each bench's runs in the last run, each one ngspice thread, summed from
+the run folders by `python3 doc/run_times.py build/signoff`.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| ota | ota_gain | 5 | 0.4 |
-| reeva | cal | 40 | 129.8 |
-| reeva | cal_step | 2 | 5.6 |
-| reeva | gain | 5 | 1.2 |
-| reeva | gain_swing | 5 | 4.7 |
-| reeva | noise | 5 | 2.7 |
-| reeva | power | 1 | 0.8 |
-| reeva | readout | 5 | 15.2 |
+| ota | ota_gain | 5 | 0.3 |
+| reeva | cal | 40 | 101.5 |
+| reeva | cal_step | 2 | 5.0 |
+| reeva | gain | 5 | 1.1 |
+| reeva | gain_swing | 5 | 4.1 |
+| reeva | noise | 5 | 2.1 |
+| reeva | power | 1 | 0.6 |
+| reeva | readout | 5 | 11.2 |
 | reeva | rules | 1 | 0.0 |
-| reeva | settle | 5 | 5.0 |
-| reeva | stab | 5 | 3.0 |
-| reeva | startup | 5 | 15.8 |
-| reeva | trim | 14 | 16.8 |
-| all | | 98 | 201.0 |
-
-The total is 1.4 minutes over the budget of 200 and stands in signoff/pending.
-The run before it, of 83b4f71 with a longer reset, took 205 CPU minutes, and the
-same cal deck took 2.64 minutes at tt sample 1 in one run and 3.22 in another
-with 3 % fewer time points, so run-to-run spread on this machine is larger than
-the miss. A later run with the pre-trim read two clocks shorter took 175 CPU
-minutes but lost one calibration to a time step too small, and that change was
-taken back (design notes, "Read length of the calibration decks"). One cal run
-on the extracted core at tt without mismatch, beside three other simulations,
-took 2.95 CPU minutes (`signoff sim signoff/reeva.toml cal --corner tt --samples
-0 -j 1`, at reltol 5e-4, before the reset was shortened by two clocks).
+| reeva | settle | 5 | 3.9 |
+| reeva | stab | 5 | 2.6 |
+| reeva | startup | 5 | 12.8 |
+| reeva | trim | 14 | 14.5 |
+| all | | 98 | 159.7 |
 
 ## Commands
 
