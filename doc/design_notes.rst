@@ -38,7 +38,7 @@ Bleed paths and the operating point
 With the planned 1 POhm bleed paths no operating point of the whole column was
 found: every node came out NaN. The kit's junction models leak about 15 fA at
 inp and inn and 12 fA at cmfb (schematic: read from 1 Ohm forcing sources on those
-nodes in a copy of the gain bench's deck at tt, run by hand and not kept), and 15 fA
+nodes in a copy of the gain bench's deck at tt, run directly in ngspice outside CI and not kept), and 15 fA
 through 1 POhm is 15 V, so the
 bleed could not hold the nodes that it is there to define. The bleed paths are now
 1 GOhm (15 uV of error), noiseless, and open above 640 Hz with Cf and 1.6 kHz with
@@ -126,7 +126,7 @@ small at iref, and a step limit alone saved nothing there (177 against 178 CPU
 seconds).
 
 We ran the decks that `signoff sim signoff/reeva.toml cal --corner tt --samples 2
---seed 6` wrote (mismatch samples 60001 and 60002) by hand with each change
+--seed 6` wrote (mismatch samples 60001 and 60002) directly in ngspice, with each change
 added in turn (schematic, 2026-12-25, beside other simulations):
 
 .. list-table::
@@ -221,7 +221,7 @@ record took 13.9 CPU minutes). Three quarters of the time points came from the
 clock edges, which in amplify reach the outputs only through the CMFB phase gating,
 so the clock now stops after seven cycles, at 1.3 us. With and without the clock
 the output at 8.2 us differed by 2.2 uV and the settling time by 0.15 ns (tt,
-schematic, two copies of the deck at a 5 ns step run by hand and not kept). At a
+schematic, two copies of the deck at a 5 ns step run directly in ngspice outside CI and not kept). At a
 5 ns maximum step the 28.3 us record takes 40 CPU seconds at tt, against 158 s for
 the first bench's 8.3 us. At tt the settling time moved from 315.65 ns to
 314.69 ns and the tail from 4.9e-6 % to 1.1e-5 % of the step (schematic; signoff
@@ -259,7 +259,7 @@ sample) and 13.9 uV (output sample), 121.8 uV rms in all against 118.6 uV before
 The capacitances read there are Cs = 999.0 fF, Cf = 249.7 fF, an input node of
 1470.7 fF (the first bench assumed 1.43 pF) and 1343.8 fF between the outputs
 (schematic; signoff sim of noise at tt, and a copy of its deck with a spectrum
-printed from 1 Hz, run by hand and not kept).
+printed from 1 Hz, run directly in ngspice outside CI and not kept).
 
 Trim steps
 ----------
@@ -306,7 +306,7 @@ ss_cold on the extracted core, Newton, gmin stepping and source stepping all
 fail there, and the transient fallback, which the bench rejects, failed as well
 for the low end (CI run of efac9fa). The balanced point and the low end of the
 input window converge at every corner. We tried three ways, each on the CI deck
-of ss_cold run by hand:
+of ss_cold run directly in ngspice:
 
 - stepping the bleed voltages by 0.1 V with `alter` and an `op` at each step, so
   that each point might start from the last one: every step fell back to the

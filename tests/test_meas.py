@@ -139,44 +139,44 @@ def log_text(name):
 
 
 def test_operating_point_accepted():
-    values = oppoint.check_operating_point(log_text("op_good.log"), [("out_cm_v", "vocm_v")])
+    values = oppoint.check_operating_point(log_text("op_good.txt"), [("out_cm_v", "vocm_v")])
     assert values["a0_db"] == pytest.approx(106.58, abs=0.01)
 
 
 def test_transient_operating_point_fails():
     with pytest.raises(WaveError, match="transient"):
-        oppoint.check_operating_point(log_text("op_fallback.log"), [("out_cm_v", "vocm_v")])
+        oppoint.check_operating_point(log_text("op_fallback.txt"), [("out_cm_v", "vocm_v")])
 
 
 @pytest.mark.parametrize("level", ["1.9457", "1.8257"])
 def test_operating_point_off_fails(level):
-    text = log_text("op_good.log").replace("out_cm_v = 1.8872796925e+00", f"out_cm_v = {level}")
+    text = log_text("op_good.txt").replace("out_cm_v = 1.8872796925e+00", f"out_cm_v = {level}")
     with pytest.raises(WaveError, match="off"):
         oppoint.check_operating_point(text, [("out_cm_v", "vocm_v")])
 
 
 def test_operating_point_unprinted_fails():
-    text = log_text("op_good.log").replace("vocm_v", "vocm")
+    text = log_text("op_good.txt").replace("vocm_v", "vocm")
     with pytest.raises(WaveError, match="not printed"):
         oppoint.check_operating_point(text, [("out_cm_v", "vocm_v")])
 
 
 def test_bench_with_transient_operating_point_fails(tmp_path, monkeypatch):
-    with open(case("op_fallback.log")) as source, open(tmp_path / "run.log", "w") as log:
+    with open(case("op_fallback.txt")) as source, open(tmp_path / "run.log", "w") as log:
         log.write(source.read())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert oppoint.main(["out_cm_v:vocm_v"]) == 1
 
 
 def test_bench_with_good_operating_point_passes(tmp_path, monkeypatch):
-    with open(case("op_good.log")) as source, open(tmp_path / "run.log", "w") as log:
+    with open(case("op_good.txt")) as source, open(tmp_path / "run.log", "w") as log:
         log.write(source.read())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert oppoint.main(["out_cm_v:vocm_v"]) == 0
 
 
 def test_trim_with_transient_operating_point_fails(tmp_path, monkeypatch):
-    text = log_text("op_fallback.log").replace("out_cm_v", "cm_high_v").replace("vocm_v", "vcm_in_v")
+    text = log_text("op_fallback.txt").replace("out_cm_v", "cm_high_v").replace("vocm_v", "vcm_in_v")
     (tmp_path / "run.log").write_text(text + "cm_low_v = 1.7112\nslot_ns = 200\n")
     with open(case("trim_record_settled.dat")) as source:
         (tmp_path / "trim.dat").write_text(source.read())
