@@ -14,7 +14,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/reeva_ctrl_cosim.so
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GDS := build/layout/ota.gds
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=build/layout/%.gds)
 
 .PHONY: all netlists cosim gds typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args
 
@@ -32,15 +33,16 @@ build/xschem/%.spice: design/%.sch design/*.sym
 build/xschem/ota.spice: design/boost_n.sch design/boost_p.sch
 
 # LAYOUT
-# The drawn ota core: Magic in batch places the kit's generators from layout/ota.tcl.
+# Each drawn cell is a Magic Tcl script in layout/ that places the kit's generators;
+# Magic runs it in batch and writes the GDS named in OUT.
 gds: $(GDS)
 
-$(GDS): layout/ota.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	rm -f $@ build/layout/ota.tmp.gds
-	OUT=build/layout/ota.tmp.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
-	@grep -q '^WROTE' build/layout/ota.log && test -s build/layout/ota.tmp.gds || { echo "error: Magic wrote no GDS, see build/layout/ota.log"; exit 1; }
-	mv build/layout/ota.tmp.gds $@
+	rm -f $@ build/layout/$*.tmp.gds
+	OUT=build/layout/$*.tmp.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@grep -q '^WROTE' build/layout/$*.log && test -s build/layout/$*.tmp.gds || { echo "error: Magic wrote no GDS, see build/layout/$*.log"; exit 1; }
+	mv build/layout/$*.tmp.gds $@
 
 # LOGIC
 cosim: $(COSIM)
