@@ -122,15 +122,12 @@ C {lab_pin.sym} 620 430 0 1 {name=l89 lab=vssa}
 C {lab_pin.sym} 580 400 0 0 {name=l90 lab=half}
 C {lab_pin.sym} 620 370 0 1 {name=l91 lab=drainh}
 C {lab_pin.sym} 620 400 0 1 {name=l92 lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l93 lab=vbdac}
-C {lab_pin.sym} 800 430 0 1 {name=l94 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 1 {name=l95 lab=xl}
-C {lab_pin.sym} 1000 430 0 1 {name=l96 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=l97 lab=xr}
-C {lab_pin.sym} 1200 430 0 1 {name=l98 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MDU l=20u w=40u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 430 0 1 {name=l93 lab=vdda}
+C {lab_pin.sym} 780 400 0 0 {name=l94 lab=vdda}
+C {lab_pin.sym} 820 370 0 1 {name=l95 lab=vdda}
+C {lab_pin.sym} 820 400 0 1 {name=l96 lab=vdda}
+T {ring of 40 dummy units round the array, every terminal on vdda} 840 440 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -400 0 0 {name=p1 lab=xl}
 C {iopin.sym} 0 -380 0 0 {name=p2 lab=xr}
 C {ipin.sym} 0 -360 0 0 {name=p3 lab=u5}
