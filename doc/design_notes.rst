@@ -280,6 +280,32 @@ for the 64 operating points of the first bench (schematic; signoff sim of trim a
 tt). A code that still moves by more than 5 uV over the last quarter of its slot
 fails the run.
 
+Trim DAC layout
+---------------
+
+The trim DAC is drawn in layout/trim_dac.tcl: 65 units and 40 dummy units, one
+finger of 1/20 um each, in one n-well with the 15 switches above them. Four
+failures came up on the way to a clean DRC and LVS:
+
+- The kit's p+ ring procedure, drawn round the n+ ring after it, took the top
+  cell's n-well out of the ring's inside. Only the generators' own wells were
+  left, with PWell gaps between them (NW.b1), and LVS found bodies on a well that
+  no metal reached. We now draw the p+ ring first.
+- With the n+ ring as the only well tie, the middle units lay up to 74 um from a
+  tie (LU.a allows 20 um). An n+ tap now runs under every row and above the last
+  one, so every unit sees the same ties, and the sources and dummies drop onto
+  them on Metal1.
+- The vdda label sat on the n+ ring's centre line, 0.01 um off its Metal1, which
+  is only 0.16 um wide, so the port named no net. It is now on a tap's Metal1.
+- A Via3 that only lengthened the vssa trunk left a Metal3 pad under the minimum
+  area (M3.d). The trunk is now lengthened without it.
+
+On the extraction, the trim bench at tt reads the same range (12.668 mV) and
+largest and smallest steps (0.4102 and 0.4069 mV) as on the schematic, and the
+wiring adds 3.4 fF on xl and 4.4 fF on xr, where the schematic's wire loads had
+3 fF on each (signoff sim of trim at tt with no mismatch, before and after the
+layout).
+
 Loop breaks
 -----------
 
