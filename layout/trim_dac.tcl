@@ -172,7 +172,9 @@ namespace eval dac {
 
     # SWITCHES
     # One 15-finger strip of 2/0.5 um above the array: MSF, then MSR and MSL of each bit
-    # round that bit's drain, then MSH and MSD, so xl and xr contacts are shared.
+    # round that bit's drain, then MSH and MSD, so xl and xr contacts are shared. They
+    # only steer, and the units' 20 um length makes their current blind to the switch's
+    # drop, so the strip has no dummies.
     set yS 63.0
     island S -6.6 $yS 2 0.5 \
         {drainf xr drain0 xl drain1 xr drain2 xl drain3 xr drain4 xl drain5 xr drainh vssa} \
