@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB0 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vbtail}
+C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=vbtail}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vssa}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vssa}
@@ -13,7 +13,7 @@ T {10 uA, 1/8 of the tail M0} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB0 w=2e-6 l=1.27e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vbtail}
-T {carries iref into the diode, never near 0 V} 440 40 0 0 0.2 0.2 {}
+T {joins the gate line, no DC current} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=vbbp}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=vbtail}
