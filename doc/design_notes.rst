@@ -321,3 +321,20 @@ of ss_cold run directly in ngspice:
 The swing ends are now a bench of their own (gain_swing), so that the balanced
 gain and the low end stay measured at ss_cold, and the two swing rows at ss_cold
 stand in signoff/pending.
+
+Bias cell layout
+----------------
+
+The first DRC run of the drawn bias cell (layout/bias.tcl) failed M3.d, the Metal3
+minimum area of 0.144 um2, at the one place where a drain leaves its row on Metal4
+(MP2's drain, vbbn). A Via2 and a Via3 stacked on one point leave only their own
+small Metal3 pads there. A 0.4 um square of Metal3 now sits under the stack, and
+the second run passed (signoff run of ota.toml, DRC and LVS only).
+
+Magic's rppd generator writes no EXTBlock (111/0). We saw it in a single generated
+segment written to GDS before drawing the cell. Without EXTBlock the kit's deck
+would fail Rppd.d, and Magic's GDS reader, whose rppd rule needs EXTBlock, would
+not see the segments as resistors. The cell therefore sets EXTBlock as a mask hint
+(the MASKHINTS_EXTBLOCK property) over the whole resistor block. Given as one
+quoted string, the property came out wrong in a test (a 46.6 um square at the
+origin); given as separate numbers in microns, it is written exactly as drawn.

@@ -225,13 +225,14 @@ proc bias::stub {s side y} {
     via 2 $x $y
     return $x
 }
-# level Y S0 S1 ...: a Metal3 line at Y joining the heads of the segments on SIDE
+# level SIDE Y S ...: a Metal3 line at Y joining the top (t) or bottom (b) heads of
+# the segments S
 proc bias::level {side y args} {
     set xs {}
     foreach s $args { lappend xs [stub $s $side $y] }
     rect m3 [- [min {*}$xs] 0.3] [- $y 0.15] [+ [max {*}$xs] 0.3] [+ $y 0.15]
 }
-# run NET SIDE Y S ...: the same line carried on to the net's trunk
+# resrun NET SIDE Y S ...: the same, carried on to the net's trunk
 proc bias::resrun {net side y args} {
     variable X
     set xs {}
@@ -247,7 +248,7 @@ proc bias::jumper {s side} {
 }
 
 # CAPACITORS
-# cap NAME SIDE L YC TOP BOTTOM: an L x L cap_cmim with its Metal5 plate's left edge at
+# cap NAME L YC TOP BOTTOM: an L x L cap_cmim with its Metal5 plate's left edge at
 # XC; the top plate (TopMetal1) reaches a TopVia1 left of the plate, 3 um above the
 # centre, and the bottom plate a Metal5 run 3 um below it; both run left to the trunks.
 proc bias::cap {name l yc top bottom} {
@@ -418,7 +419,6 @@ namespace eval bias {
         level t $y [rv [- 27 $k]] [rv [+ $k 1]]
         set y [+ $y 0.7]
     }
-    # ends and the vocm tap (d of RV3 at 25, a of RV4 at 3); dummies on vssa
 
     # RTOP, RBOT, RC
     # 1 um segments in one row: dummy, RTOP (3 x 99.95 + 2 x 99.94 um), RBOT
@@ -444,7 +444,9 @@ namespace eval bias {
     resrun iref t 86.6 [+ $s1 1]
     resrun vbtail b 81.4 [+ $s1 1]
 
-    # ends of the divider and the dummies
+    # ENDS OF THE DIVIDER
+    # vdda on segment 0, vssa on 21 and on RBOT's end, the vocm tap on d of RV3 (25)
+    # and a of RV4 (3), the dummies at both ends of both rows on vssa
     resrun vssa t 207.8 [rv -1] [rv 21] [rv 28] [rw 0] [rw 8] [rw 11]
     resrun vdda t 208.6 [rv 0]
     resrun vocm t 209.4 [rv 3] [rv 25]
