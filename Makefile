@@ -92,15 +92,15 @@ signoff: all
 
 test: meas-test signoff
 
-# DRC and LVS of the drawn core, then its extraction (capacitance only) and the benches
-# that use the ota, on the extraction. The extraction is flat, so meas/stab.py breaks
-# the boost loops at the cascode gates rather than at booster instances.
+# DRC and LVS of the drawn cells, then their extraction (capacitance only) and the
+# benches that use the ota, on the extraction. The extraction is flat, so meas/stab.py
+# breaks the boost loops at the cascode gates rather than at booster instances.
 layout: netlists gds
 	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; exit $$rc
 
 pex: check-args all
-	signoff extract signoff/reeva.toml ota
-	signoff sim $(CONFIG) gain settle trim noise stab --corner $(CORNER) --samples 0 -j $(JOBS)
+	signoff extract signoff/reeva.toml $(LAYOUTS)
+	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS)
 
 # NOT BUILT YET
 

@@ -165,6 +165,15 @@ def main(paths):
 
         wide, space = wide_margin(layout, top, layers)
         wide_seen = wide_seen or wide
+
+        tie_text = f"{tie[0]:.3f} um" if tie else "no N+ outside an n-well"
+        if space:
+            space_text = f"margin {space[0]:.3f} um"
+        elif wide:
+            space_text = f"no neighbour within {SEARCH_UM} um beyond the rule"
+        else:
+            space_text = "no wide line"
+        print(f"{path}: LU.b {tie_text}; wide-metal spacing {space_text}")
         if space and (space_worst is None or space[0] < space_worst[0]):
             space_worst = space + (path,)
 
