@@ -184,6 +184,31 @@ and names no node, or names iref. The 48 cal-type decks of CI, with their fixed
 seeds, run through. Finding the node that stops Newton there is open, and so is
 a robust setting that fits the CPU budget.
 
+We reran the deck of sample 13 directly in ngspice with every node saved. It
+stopped at the same point, 5.2 ns after the clock fell, while the clock generator's
+delay chain (slow1, del1) was turning ph1 off. The step fell from 0.43 ns to 6e-21 s
+in cuts of eight, so Newton failed at every step size, which points to a failed
+convergence rather than to a truncation error. Further runs of the same deck:
+
+- itl4 raised to 100: the same failure at the same time.
+- gmin at 1e-11: the same failure, now naming node iref.
+- reltol 1e-4: ran through.
+- RB0 (the 199 Ohm rppd between iref and vbtail, which carries no DC current)
+  replaced by an ideal resistor: ran through.
+- MB0's drain moved from iref to vbtail, so that RB0 carries the 10 uA: ran
+  through.
+
+The last two pointed at RB0, but they did not hold up. With MB0's drain moved,
+ten mismatch samples at reltol 1e-3 lost samples 5 and 8 (16.804 and 9.306 us,
+naming no node), and the start-up bench at reltol 1e-3 still stopped at
+3.404 us naming iref. An ideal RB0 let sample 8 run through but moved sample 5's
+failure to 3.404 us, naming iref. That is 4.1 ns after a rising clock edge, where
+the start-up bench fails too, although it runs no logic. The failures therefore
+come from the analog column at the clock generator's phase edges and not from the
+logic's bridges, and node iref is only the first node that ngspice names. MB0's
+drain is back on iref (schematic; decks of the `make mc` run of 33030fc and of
+ten samples at tt, run directly in ngspice and with `signoff sim`, 2026-12-25).
+
 Read length of the calibration decks
 ------------------------------------
 
