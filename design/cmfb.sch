@@ -99,27 +99,6 @@ C {lab_pin.sym} 2020 230 0 1 {name=l69 lab=botn}
 C {lab_pin.sym} 1980 200 0 0 {name=l70 lab=ph2b}
 C {lab_pin.sym} 2020 170 0 1 {name=l71 lab=cmfb}
 C {lab_pin.sym} 2020 200 0 1 {name=l72 lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 1 {name=l73 lab=cmfb}
-C {lab_pin.sym} 200 430 0 1 {name=l74 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 1 {name=l75 lab=outp}
-C {lab_pin.sym} 400 430 0 1 {name=l76 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 1 {name=l77 lab=outn}
-C {lab_pin.sym} 600 430 0 1 {name=l78 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=Cw4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l79 lab=topp}
-C {lab_pin.sym} 800 430 0 1 {name=l80 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=Cw5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 1 {name=l81 lab=topn}
-C {lab_pin.sym} 1000 430 0 1 {name=l82 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=Cw6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=l83 lab=botp}
-C {lab_pin.sym} 1200 430 0 1 {name=l84 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=Cw7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 1 {name=l85 lab=botn}
-C {lab_pin.sym} 1400 430 0 1 {name=l86 lab=vssa}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=outp}
 C {ipin.sym} 0 -380 0 0 {name=p2 lab=outn}
 C {opin.sym} 0 -360 0 0 {name=p3 lab=cmfb}

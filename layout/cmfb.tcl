@@ -1,0 +1,293 @@
+# Layers: the generators put Metal1, a Via1 and a Metal2 stripe on every diffusion
+# contact and a Metal2 pad on every gate contact, on one side of the row only. Metal2
+# runs up and down (columns between rows, gate joins), Metal3 runs across (straps and
+# the lines out to the capacitors), Metal4 runs up and down (gate trunks, risers, the
+# cmfb spine), and the capacitors take Metal5 and TopMetal1. The cell is
+# mirror-symmetric about x = 0: the p half on the left, the n half its image on the
+# right, with the four switch rows centred on the axis and shared by both halves.
+
+drc off
+crashbackups stop
+if {[info exists env(OUT)]} {set OUT $env(OUT)} else {set OUT build/layout/cmfb.gds}
+
+namespace eval cmfb {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+}
+
+# PRIMITIVES
+proc cmfb::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc cmfb::u {v} { return "[format %.3f [cmfb::snap $v]]um" }
+proc cmfb::box4 {x0 y0 x1 y1} {
+    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
+}
+proc cmfb::rect {layer x0 y0 x1 y1} { box4 $x0 $y0 $x1 $y1; paint $layer }
+# a via of the kit's own procedure, a 0.2 um cut box centred on (x, y); 5 is TopVia1
+proc cmfb::via {n x y} {
+    if {$n == 5} {
+        box4 [- $x 0.31] [- $y 0.31] [+ $x 0.31] [+ $y 0.31]
+    } else {
+        box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+    }
+    # the kit's procedures read the box in internal units
+    units internal
+    switch $n {
+        1 { sg13g2::via1_draw }
+        2 { sg13g2::via2_draw }
+        3 { sg13g2::via3_draw }
+        4 { sg13g2::via4_draw }
+        5 { sg13g2::via5_draw }
+    }
+    units microns
+}
+# Metal3 up to Metal5 on one point, with a Metal4 pad large enough for its minimum area
+proc cmfb::stack35 {x y} {
+    via 3 $x $y
+    rect m4 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
+    via 4 $x $y
+}
+# Metal5 up to TopMetal1 on one point
+proc cmfb::stack56 {x y} {
+    rect m5 [- $x 0.5] [- $y 0.5] [+ $x 0.5] [+ $y 0.5]
+    via 5 $x $y
+}
+# the ring's Metal1 is only 0.16 um wide, so labels are small
+proc cmfb::label_on {net layer x y} {
+    box4 [- $x 0.05] [- $y 0.05] [+ $x 0.05] [+ $y 0.05]
+    label $net c $layer
+}
+# a Metal3 line across at Y, 0.3 um wide, from X0 to X1
+proc cmfb::line {y x0 x1} { rect m3 $x0 [- $y 0.15] $x1 [+ $y 0.15] }
+
+# DEVICES
+# row NAME KIND CY NETS GATES SIDE
+# One call of the kit's generator, 0.5/0.45 um fingers, centred on the axis at CY, gate
+# contacts on the top (t) or bottom (b) side only, so that the diffusion stripes can
+# leave on the other side. NETS names each diffusion contact from left to right,
+# GATES each finger.
+proc cmfb::row {name kind cy nets gates side} {
+    variable D
+    set w 0.5 ; set l 0.45
+    set nf [llength $gates]
+    if {[llength $nets] != $nf + 1} { error "$name: [llength $nets] nets for $nf fingers" }
+    set p [+ $l 0.38]
+    set x0 [- [* -0.5 $nf $p] 0.15]
+    set top [expr {$side eq "t"}]
+    set cell [magic::gencell_makecell sg13g2::sg13_hv_$kind w $w l $l nf $nf guard 0 \
+        topc $top botc [- 1 $top]]
+    # the generator centres its cell on the poly, which reaches 0.19 um further on
+    # the contact side
+    set yc [expr {$top ? $cy + 0.095 : $cy - 0.095}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u 0] [u $yc]
+    catch {identify $name}
+    select clear
+    set yg [expr {$top ? $cy + $w / 2.0 + 0.22 : $cy - $w / 2.0 - 0.22}]
+    set D($name) [dict create cy $cy w $w l $l nf $nf p $p x0 $x0 yg $yg nets $nets gates $gates]
+}
+proc cmfb::cxof {name j} {
+    variable D
+    return [+ [dict get $D($name) x0] 0.15 [* $j [dict get $D($name) p]]]
+}
+proc cmfb::gxof {name k} {
+    variable D
+    set d $D($name)
+    return [+ [dict get $d x0] 0.34 [/ [dict get $d l] 2.0] [* $k [dict get $d p]]]
+}
+proc cmfb::ygof {name} { variable D; return [dict get $D($name) yg] }
+proc cmfb::cyof {name} { variable D; return [dict get $D($name) cy] }
+# xs of the stripes (nets) or gates of NET in a row
+proc cmfb::xs_of {name net {what nets}} {
+    variable D
+    set r {}
+    set i 0
+    foreach n [dict get $D($name) $what] {
+        if {$n eq $net} { lappend r [expr {$what eq "nets" ? [cxof $name $i] : [gxof $name $i]}] }
+        incr i
+    }
+    return $r
+}
+
+# STRAPS
+# columns A B: a Metal2 column on every stripe from row A to row B; the rows have the
+# same nets in the same places
+proc cmfb::columns {a b} {
+    variable D
+    if {[dict get $D($a) nets] ne [dict get $D($b) nets]} { error "columns $a $b: nets differ" }
+    set ya [cyof $a] ; set yb [cyof $b]
+    for {set j 0} {$j <= [dict get $D($a) nf]} {incr j} {
+        set x [cxof $a $j]
+        rect m2 [- $x 0.1] $ya [+ $x 0.1] $yb
+    }
+}
+# tap NET Y X0 X1 ROW: a Metal3 line at Y from X0 to X1 with a Via2 on every column of
+# NET in ROW
+proc cmfb::tap {net y x0 x1 row} {
+    line $y $x0 $x1
+    foreach x [xs_of $row $net] { via 2 $x $y }
+}
+# gate pads of a row with its gate contacts on the side away from the row: each pad is
+# grown outwards by EXT for the Metal2 minimum area, or out to a strap
+proc cmfb::grow {name k ext} {
+    set xg [gxof $name $k]
+    set yg [ygof $name]
+    set s [expr {$yg > [cyof $name] ? 1 : -1}]
+    rect m2 [- $xg 0.115] [- $yg [* $s 0.145]] [+ $xg 0.115] [+ $yg [* $s $ext]]
+}
+# strap NET Y X0 X1 ROW: a Metal3 strap at Y with a Via2 on every gate of NET in ROW
+proc cmfb::strap {net y x0 x1 row} {
+    rect m3 $x0 [- $y 0.145] $x1 [+ $y 0.145]
+    foreach x [xs_of $row $net gates] { via 2 $x $y }
+}
+# a guard ring of the kit's procedure, contact centres on the box X0 Y0 X1 Y1
+proc cmfb::ring {type x0 y0 x1 y1} {
+    lassign [list [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]] x0 y0 x1 y1
+    if {$type eq "p"} {
+        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvpsd \
+            plus_contact_type hvpsc sub_type psub guard_sub_type psub guard_sub_surround 0 \
+            diff_width 0.4]]
+    } else {
+        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvnsd \
+            plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 \
+            diff_width 0.4]]
+    }
+    box4 [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0] [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0]
+    sg13g2::guard_ring [- $x1 $x0] [- $y1 $y0] $par
+    if {$type eq "n"} { rect nwell [- $x0 0.77] [- $y0 0.77] [+ $x1 0.77] [+ $y1 0.77] }
+}
+# a cap_cmim of W um square centred on (X, Y)
+proc cmfb::cap {name w x y} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+    catch {identify $name}
+    select clear
+}
+
+# THE CELL
+cellname create cmfb
+load cmfb
+namespace eval cmfb {
+    # SWITCH ROWS
+    # Every transmission gate has its NMOS and PMOS in rows of the same nets, one
+    # above the other, so that one Metal2 column joins their stripes. Rows from the
+    # top: NA and PA switch the sensing side (outp, topp, cmref and the images), PB
+    # and NB the capacitor side (cmfb, botp, vbcm). The switches need no matching
+    # beyond the mirror, so they have no dummies.
+    set yNA 0.0 ; set yPA -3.95 ; set yPB -5.6 ; set yNB -9.55
+    row NA nmos $yNA {outp topp cmref topn outn} {ph2 ph1 ph1 ph2} t
+    row PA pmos $yPA {outp topp cmref topn outn} {ph2b ph1b ph1b ph2b} b
+    row PB pmos $yPB {cmfb botp vbcm botn cmfb} {ph2b ph1b ph1b ph2b} t
+    row NB nmos $yNB {cmfb botp vbcm botn cmfb} {ph2 ph1 ph1 ph2} b
+    columns NA PA
+    columns PB NB
+
+    # one p+ ring round all four rows on vssa, n-well of both PMOS rows on vdda
+    # The kit's ring procedure paints pwell over the whole box of a p ring, which
+    # takes away any n-well inside, so the p ring is drawn first.
+    set rP [list -5.0 2.6 5.0 [- $yNB 2.6]]
+    ring p {*}$rP
+    set rW [list -3.01 -2.4 3.01 -7.15]
+    ring n {*}$rW
+
+    # GATES
+    # NMOS rows: the inner fingers (ph1) are strapped on their pads, the outer ones
+    # (ph2) 1 um further out, and both straps reach a trunk on either side.
+    set xPh1 4.5 ; set xPh2 3.9
+    foreach name {NA NB} {
+        set yg [ygof $name]
+        set s [expr {$yg > [cyof $name] ? 1 : -1}]
+        set y2 [+ $yg $s]
+        foreach k {1 2} { grow $name $k 0.5 }
+        foreach k {0 3} { grow $name $k [+ 1.0 0.2] }
+        strap ph1 $yg [- -$xPh1 0.3] [+ $xPh1 0.3] $name
+        strap ph2 $y2 [- -$xPh2 0.3] [+ $xPh2 0.3] $name
+        foreach s {-1 1} {
+            via 3 [* $s $xPh1] $yg
+            via 3 [* $s $xPh2] $y2
+        }
+        set Y($name,ph1) $yg ; set Y($name,ph2) $y2
+    }
+    foreach s {-1 1} {
+        rect m4 [- [* $s $xPh1] 0.15] [- $Y(NB,ph1) 0.3] [+ [* $s $xPh1] 0.15] [+ $Y(NA,ph1) 0.3]
+        rect m4 [- [* $s $xPh2] 0.15] [- $Y(NB,ph2) 0.3] [+ [* $s $xPh2] 0.15] [+ $Y(NA,ph2) 0.3]
+    }
+    # PMOS rows face each other: each gate pad of PA is joined on Metal2 to the one of
+    # PB below it, ph1b is strapped on PA's pads and ph2b on PB's.
+    for {set k 0} {$k < 4} {incr k} {
+        set xg [gxof PA $k]
+        rect m2 [- $xg 0.115] [- [ygof PB] 0.145] [+ $xg 0.115] [+ [ygof PA] 0.145]
+    }
+    strap ph1b [ygof PA] -4.8 4.8 PA
+    strap ph2b [ygof PB] -4.8 4.8 PB
+
+    # SENSING CAPACITORS
+    # CCp and CCn side by side above the rows, so that outp and outn see the same
+    # capacitance into cmfb; their top plates are joined by a TopMetal1 bridge on the
+    # axis, which takes cmfb down on a Metal4 spine.
+    set xCC 5.5 ; set yCC 8.0
+    cap CCp 8.1 -$xCC $yCC
+    cap CCn 8.1 $xCC $yCC
+    rect m6 -2.0 [- $yCC 1.0] 2.0 [+ $yCC 1.0]
+    stack56 0 $yCC
+    # SWITCHED CAPACITORS
+    # CSp and CSn beside the well, top plate on botp, bottom plate on topp
+    set xCS 9.25 ; set yCS -4.6
+    cap CSp 5.7 -$xCS $yCS
+    cap CSn 5.7 $xCS $yCS
+
+    # SENSING SIDE, between NA and PA
+    set yOut -1.0 ; set yTop -1.7 ; set xRiser 2.4 ; set xTab 5.5
+    foreach s {-1 1} {
+        set out [expr {$s < 0 ? "outp" : "outn"}]
+        set top [expr {$s < 0 ? "topp" : "topn"}]
+        # outp up to the bottom plate of CCp on a Metal4 riser and a Metal5 tab
+        set xo [lindex [xs_of NA $out] 0]
+        tap $out $yOut [- $xo [* $s 0.15]] [* $s [+ $xRiser 0.3]] NA
+        via 3 [* $s $xRiser] $yOut
+        set yb [- $yCC 4.65]
+        rect m5 [* $s [- $xRiser 0.25]] [- $yb 0.8] [* $s [+ $xRiser 0.25]] [+ $yb 0.3]
+        via 4 [* $s $xRiser] [- $yb 0.5]
+        rect m4 [* $s [- $xRiser 0.15]] [- $yOut 0.3] [* $s [+ $xRiser 0.15]] [- $yb 0.3]
+        set X($out) [* $s $xRiser]
+        # topp out to the bottom plate of CSp on a Metal5 tab beside the plate
+        set xt [lindex [xs_of NA $top] 0]
+        tap $top $yTop [- $xt [* $s 0.15]] [* $s [+ $xTab 0.3]] NA
+        stack35 [* $s $xTab] $yTop
+        rect m5 [* $s [- $xTab 0.25]] [- $yTop 0.25] [* $s [- $xCS 3.0]] [+ $yTop 0.25]
+    }
+
+    # CAPACITOR SIDE, between PB and NB
+    # cmfb: the outer columns joined across, then up the spine to the bridge
+    set yFb -6.5 ; set yBot -8.9
+    tap cmfb $yFb [- [cxof NB 0] 0.15] [+ [cxof NB 4] 0.15] NB
+    via 3 0 $yFb
+    rect m4 -0.15 [- $yFb 0.3] 0.15 [+ $yCC 0.3]
+    via 4 0 $yCC
+    foreach s {-1 1} {
+        set bot [expr {$s < 0 ? "botp" : "botn"}]
+        # botp out below CSp, up to TopMetal1 and onto its top plate
+        set xb [lindex [xs_of NB $bot] 0]
+        tap $bot $yBot [- $xb [* $s 0.15]] [* $s [+ $xCS 0.3]] NB
+        stack35 [* $s $xCS] $yBot
+        stack56 [* $s $xCS] $yBot
+        rect m6 [* $s [- $xCS 1.0]] [- $yBot 1.0] [* $s [+ $xCS 1.0]] [- $yCS 2.0]
+    }
+
+    # LABELS
+    label_on outp m4 $X(outp) 0.5
+    label_on outn m4 $X(outn) 0.5
+    label_on cmfb m4 0 [/ [+ $yCC [lindex $rP 1]] 2.0]
+    label_on cmref m2 0 [- $yNA 0.6]
+    label_on vbcm m2 0 [+ $yNB 0.7]
+    label_on ph1 m4 -$xPh1 $yPA
+    label_on ph2 m4 -$xPh2 $yPA
+    label_on ph1b m3 -3.3 [ygof PA]
+    label_on ph2b m3 -3.3 [ygof PB]
+    label_on vdda m1 [lindex $rW 0] $yPA
+    label_on vssa m1 [lindex $rP 0] $yPA
+}
+
+select top cell
+gds write $OUT
+puts "WROTE $OUT"
+quit -noprompt
