@@ -173,7 +173,7 @@ namespace eval cmfb {
     # top: NA and PA switch the sensing side (outp, topp, cmref and the images), PB
     # and NB the capacitor side (cmfb, botp, vbcm). The switches need no matching
     # beyond the mirror, so they have no dummies.
-    set yNA 0.0 ; set yPA -3.95 ; set yPB -5.6 ; set yNB -9.55
+    set yNA 0.0 ; set yPA -3.95 ; set yPB -6.69 ; set yNB -10.64
     row NA nmos $yNA {outp topp cmref topn outn} {ph2 ph1 ph1 ph2} t
     row PA pmos $yPA {outp topp cmref topn outn} {ph2b ph1b ph1b ph2b} b
     row PB pmos $yPB {cmfb botp vbcm botn cmfb} {ph2b ph1b ph1b ph2b} t
@@ -186,39 +186,45 @@ namespace eval cmfb {
     # takes away any n-well inside, so the p ring is drawn first.
     set rP [list -5.0 2.6 5.0 [- $yNB 2.6]]
     ring p {*}$rP
-    set rW [list -3.01 -2.4 3.01 -7.15]
+    set rW [list -3.01 -2.4 3.01 -8.24]
     ring n {*}$rW
 
     # GATES
-    # NMOS rows: the inner fingers (ph1) are strapped on their pads, the outer ones
-    # (ph2) 1 um further out, and both straps reach a trunk on either side.
-    set xPh1 4.5 ; set xPh2 3.9
-    foreach name {NA NB} {
+    # A clock that couples into botp while it floats moves the output common mode by
+    # about 3.3 V times the difference to its complement over Cs. Every row is
+    # therefore strapped alike, the inner gates (ph1, ph1b) 0.6 um beyond their pads
+    # and the outer ones (ph2, ph2b) 1.2 um, so that each clock and its complement
+    # couple equally into botp and botn.
+    foreach name {NA PB NB} {
         set yg [ygof $name]
         set s [expr {$yg > [cyof $name] ? 1 : -1}]
-        set y2 [+ $yg $s]
-        foreach k {1 2} { grow $name $k 0.5 }
-        foreach k {0 3} { grow $name $k [+ 1.0 0.2] }
-        strap ph1 $yg [- -$xPh1 0.3] [+ $xPh1 0.3] $name
-        strap ph2 $y2 [- -$xPh2 0.3] [+ $xPh2 0.3] $name
-        foreach s {-1 1} {
-            via 3 [* $s $xPh1] $yg
-            via 3 [* $s $xPh2] $y2
+        foreach k {0 1 2 3} {
+            set net [lindex [dict get $D($name) gates] $k]
+            set near [expr {$k == 1 || $k == 2}]
+            set Y($name,$net) [+ $yg [* $s [expr {$near ? 0.6 : 1.2}]]]
+            if {$name ne "PB"} { grow $name $k [expr {$near ? 0.8 : 1.4}] }
         }
-        set Y($name,ph1) $yg ; set Y($name,ph2) $y2
+    }
+    # NMOS rows: each strap reaches a trunk on either side
+    set X(ph1) 3.9 ; set X(ph2) 4.5
+    foreach name {NA NB} {
+        foreach net {ph1 ph2} {
+            strap $net $Y($name,$net) [- -$X($net) 0.3] [+ $X($net) 0.3] $name
+            foreach s {-1 1} { via 3 [* $s $X($net)] $Y($name,$net) }
+        }
     }
     foreach s {-1 1} {
-        rect m4 [- [* $s $xPh1] 0.15] [- $Y(NB,ph1) 0.3] [+ [* $s $xPh1] 0.15] [+ $Y(NA,ph1) 0.3]
-        rect m4 [- [* $s $xPh2] 0.15] [- $Y(NB,ph2) 0.3] [+ [* $s $xPh2] 0.15] [+ $Y(NA,ph2) 0.3]
+        foreach net {ph1 ph2} {
+            rect m4 [- [* $s $X($net)] 0.15] [- $Y(NB,$net) 0.3] [+ [* $s $X($net)] 0.15] [+ $Y(NA,$net) 0.3]
+        }
     }
     # PMOS rows face each other: each gate pad of PA is joined on Metal2 to the one of
-    # PB below it, ph1b is strapped on PA's pads and ph2b on PB's.
+    # PB below it, and both straps run between the rows, 0.6 um from PA's pads too.
     for {set k 0} {$k < 4} {incr k} {
         set xg [gxof PA $k]
         rect m2 [- $xg 0.115] [- [ygof PB] 0.145] [+ $xg 0.115] [+ [ygof PA] 0.145]
     }
-    strap ph1b [ygof PA] -4.8 4.8 PA
-    strap ph2b [ygof PB] -4.8 4.8 PB
+    foreach net {ph1b ph2b} { strap $net $Y(PB,$net) -2.0 2.0 PB }
 
     # SENSING CAPACITORS
     # CCp and CCn side by side above the rows, so that outp and outn see the same
@@ -231,7 +237,7 @@ namespace eval cmfb {
     stack56 0 $yCC
     # SWITCHED CAPACITORS
     # CSp and CSn beside the well, top plate on botp, bottom plate on topp
-    set xCS 9.25 ; set yCS -4.6
+    set xCS 9.25 ; set yCS -4.53
     cap CSp 5.7 -$xCS $yCS
     cap CSn 5.7 $xCS $yCS
 
@@ -258,7 +264,7 @@ namespace eval cmfb {
 
     # CAPACITOR SIDE, between PB and NB
     # cmfb: the outer columns joined across, then up the spine to the bridge
-    set yFb -6.5 ; set yBot -8.9
+    set yFb [+ $yNB 0.95] ; set yBot [+ $yNB 1.95]
     tap cmfb $yFb [- [cxof NB 0] 0.15] [+ [cxof NB 4] 0.15] NB
     via 3 0 $yFb
     rect m4 -0.15 [- $yFb 0.3] 0.15 [+ $yCC 0.3]
@@ -279,10 +285,10 @@ namespace eval cmfb {
     label_on cmfb m4 0 [/ [+ $yCC [lindex $rP 1]] 2.0]
     label_on cmref m2 0 [- $yNA 0.6]
     label_on vbcm m2 0 [+ $yNB 0.7]
-    label_on ph1 m4 -$xPh1 $yPA
-    label_on ph2 m4 -$xPh2 $yPA
-    label_on ph1b m3 -3.3 [ygof PA]
-    label_on ph2b m3 -3.3 [ygof PB]
+    label_on ph1 m4 -$X(ph1) $yPA
+    label_on ph2 m4 -$X(ph2) $yPA
+    label_on ph1b m3 -1.8 $Y(PB,ph1b)
+    label_on ph2b m3 -1.8 $Y(PB,ph2b)
     label_on vdda m1 [lindex $rW 0] $yPA
     label_on vssa m1 [lindex $rP 0] $yPA
 }
