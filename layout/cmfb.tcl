@@ -1,8 +1,8 @@
 # Layers: the generators put Metal1, a Via1 and a Metal2 stripe on every diffusion
 # contact and a Metal2 pad on every gate contact, on one side of the row only. Metal2
 # runs up and down (columns between rows, gate joins), Metal3 runs across (straps and
-# the lines out to the capacitors), Metal4 runs up and down (gate trunks, risers, the
-# cmfb spine), and the capacitors take Metal5 and TopMetal1. The cell is
+# the lines out of the rows), Metal4 runs up and down (gate trunks, outp risers), and
+# Metal5 and TopMetal1 carry the capacitors, the cmfb spine and botp. The cell is
 # mirror-symmetric about x = 0: the p half on the left, the n half its image on the
 # right, with the four switch rows centred on the axis and shared by both halves.
 
@@ -229,7 +229,7 @@ namespace eval cmfb {
     # SENSING CAPACITORS
     # CCp and CCn side by side above the rows, so that outp and outn see the same
     # capacitance into cmfb; their top plates are joined by a TopMetal1 bridge on the
-    # axis, which takes cmfb down on a Metal4 spine.
+    # axis, which takes cmfb down on a Metal5 spine.
     set xCC 5.5 ; set yCC 8.0
     cap CCp 8.1 -$xCC $yCC
     cap CCn 8.1 $xCC $yCC
@@ -237,7 +237,7 @@ namespace eval cmfb {
     stack56 0 $yCC
     # SWITCHED CAPACITORS
     # CSp and CSn beside the well, top plate on botp, bottom plate on topp
-    set xCS 9.25 ; set yCS -4.53
+    set xCS 9.25 ; set yCS -3.88
     cap CSp 5.7 -$xCS $yCS
     cap CSn 5.7 $xCS $yCS
 
@@ -263,18 +263,24 @@ namespace eval cmfb {
     }
 
     # CAPACITOR SIDE, between PB and NB
-    # cmfb: the outer columns joined across, then up the spine to the bridge
-    set yFb [+ $yNB 0.95] ; set yBot [+ $yNB 1.95]
+    # cmfb: the outer columns joined across, then up the spine to the bridge. The
+    # spine is on Metal5 to keep it off the ph1 pads of NA, and the joiner runs just
+    # below PB, where it couples as much into ph1b as into ph1 (0.151 and 0.154 fF
+    # extracted); near NB the two differed by 0.13 fF and the output common mode
+    # rippled more in reset.
+    set yFb [+ $yNB 3.3] ; set yBot [+ $yNB 2.6]
     tap cmfb $yFb [- [cxof NB 0] 0.15] [+ [cxof NB 4] 0.15] NB
-    via 3 0 $yFb
-    rect m4 -0.15 [- $yFb 0.3] 0.15 [+ $yCC 0.3]
-    via 4 0 $yCC
+    stack35 0 $yFb
+    rect m5 -0.25 [- $yFb 0.25] 0.25 $yCC
     foreach s {-1 1} {
         set bot [expr {$s < 0 ? "botp" : "botn"}]
-        # botp out below CSp, up to TopMetal1 and onto its top plate
+        # botp out below CSp on Metal5, clear of the gate straps, up to TopMetal1
+        # and onto its top plate
         set xb [lindex [xs_of NB $bot] 0]
-        tap $bot $yBot [- $xb [* $s 0.15]] [* $s [+ $xCS 0.3]] NB
-        stack35 [* $s $xCS] $yBot
+        via 2 $xb $yBot
+        rect m3 [- $xb 0.2] [- $yBot 0.2] [+ $xb 0.2] [+ $yBot 0.2]
+        stack35 $xb $yBot
+        rect m5 $xb [- $yBot 0.2] [* $s $xCS] [+ $yBot 0.2]
         stack56 [* $s $xCS] $yBot
         rect m6 [* $s [- $xCS 1.0]] [- $yBot 1.0] [* $s [+ $xCS 1.0]] [- $yCS 2.0]
     }
@@ -282,7 +288,7 @@ namespace eval cmfb {
     # LABELS
     label_on outp m4 $X(outp) 0.5
     label_on outn m4 $X(outn) 0.5
-    label_on cmfb m4 0 [/ [+ $yCC [lindex $rP 1]] 2.0]
+    label_on cmfb m5 0 [/ [+ $yCC [lindex $rP 1]] 2.0]
     label_on cmref m2 0 [- $yNA 0.6]
     label_on vbcm m2 0 [+ $yNB 0.7]
     label_on ph1 m4 -$X(ph1) $yPA
