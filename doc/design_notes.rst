@@ -321,3 +321,37 @@ of ss_cold run directly in ngspice:
 The swing ends are now a bench of their own (gain_swing), so that the balanced
 gain and the low end stay measured at ss_cold, and the two swing rows at ss_cold
 stand in signoff/pending.
+
+Layout of the cmfb
+------------------
+
+The first runs of DRC and LVS on the drawn cmfb failed three times on the kit's own
+procedures:
+
+- The kit's guard-ring procedure paints pwell over the whole box of a p ring. Drawn
+  after the n ring that it encloses, it removed the n-well, so DRC reported NW.d1,
+  NW.b1 and LU.a, and LVS found the PMOS bodies on two floating device wells. The p
+  ring is now drawn first.
+- Magic moved the 0.2 um labels of vdda and vssa off the rings' 0.16 um Metal1, so LVS
+  found both ports without the bodies. The labels are 0.1 um now.
+- The kit's TopVia1 procedure draws its own TopMetal1 pad, which stuck out of our
+  strap to CSp by a sliver (TM1.a). The strap now reaches 1 um beyond the via.
+
+The first draft then passed DRC and LVS, but on its extraction the start-up bench at
+tt ended with the output common mode at 1.9065 V, 21 mV above vocm, against 1.8845 V
+on the schematic with its wire loads (signoff sim of startup at tt, before and
+after). botp floats between ph1 and ph2, so each clock cycle it carries a charge of
+3.3 V times (C(ph1) - C(ph1b)) - (C(ph2) - C(ph2b)) into cmfb, and the loop settles
+with that over Cs as an error. NB's ph1 strap ran on its pads, 1.1 um from botp's
+line, and gave 0.26 fF against 0.02 fF to ph1b, which predicts 16 mV. Swapping the
+straps only moved the error to ph2 (1.8660 V). We now strap every row alike (inner
+gates 0.6 um beyond the pads, outer gates 1.2 um), take botp out on Metal5 and leave
+0.014 fF of that sum in the extraction, about 1 mV.
+
+In the same draft the Metal4 cmfb spine passed over NA's ph1 pads, so cmfb took
+0.43 fF from ph1 and 0.09 fF from ph1b. Each edge stepped cmfb, the output common mode
+rippled by 10.9 mV peak to peak in reset against 8.1 mV on the schematic, and the
+start-up time grew from 7.11 to 7.51 us. The spine is now on Metal5 and the cmfb
+joiner runs just below PB, where ph1 and ph1b couple 0.151 and 0.154 fF. On the final
+extraction the start-up bench at tt ends at 1.8856 V with 5.3 mV of ripple and reads
+6.71 us.
