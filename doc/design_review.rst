@@ -146,7 +146,7 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
      - signoff/capbank.toml of kind analog, and the wide-metal script on its
        layout.
      - Not built yet: the capacitor array comes later (signoff/pending). The
-       wide-metal script (meas/rules.py) is built and runs on the drawn core.
+       wide-metal script (meas/rules.py) is built and runs on the four drawn cells.
    * - 13
      - A latch offset in the behavioural column makes correct RTL fail a
        nearest-code check.
@@ -171,10 +171,9 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
      - tb/ota_gain.sp closes the common mode through the real cmfb, bias and
        trim_dac with the gain bench's bleed paths, and prints no gain when the
        operating point fell back to a transient one or sits off centre.
-     - Row ``ota_gain_dc`` of signoff/ota.toml: 103.39 dB worst at ss_hot on
-       the extracted core. signoff holds the row as met on the schematic,
-       because cmfb, bias and trim_dac have no layout, so it stands in
-       signoff/pending with a reason starting 'tool:'.
+     - Row ``ota_gain_dc`` of signoff/ota.toml: 103.23 dB worst at ss_hot,
+       with the ota, cmfb, bias and trim_dac all drawn and simulated from
+       their extractions (signoff run of signoff/ota.toml, SIGNOFF PASS).
    * - 16
      - Once the ota loses its wire loads, a schematic noise figure has none.
      - low

@@ -10,9 +10,9 @@ netlists.
 The schematics were first typed out as xschem text by short scripts, one for each
 cell, during the first build of the column. Those scripts were not kept in the
 project, so they can't be rerun. Since then the `.sch` and `.sym` files are the
-source: every change after their first commit (the wider input pair, the half-step
-unit, the dummies of the drawn core) was made in the files themselves, and no
-generator stands behind any of them.
+source. Every later change (the wider input pair, the half-step unit, the dummies
+and resistor segments of the drawn cells) is in the files themselves, and no
+generator in the project stands behind any of them.
 
 | cell | content | first commit |
 |---|---|---|
