@@ -99,7 +99,7 @@ layout: netlists gds
 	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; exit $$rc
 
 pex: check-args all
-	signoff extract signoff/reeva.toml $(LAYOUTS)
+	signoff extract signoff/ota.toml $(LAYOUTS)
 	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS)
 
 # NOT BUILT YET

@@ -209,6 +209,25 @@ logic's bridges, and node iref is only the first node that ngspice names. MB0's
 drain is back on iref (schematic; decks of the `make mc` run of 33030fc and of
 ten samples at tt, run directly in ngspice and with `signoff sim`, 2026-12-25).
 
+With `set ngdebug` the failing decks report every step attempt past the last good
+point with node iref at NaN, and `show all` then gives NaN for every device, down
+to the smallest step. A Newton iterate has run into a NaN, and the retries at
+smaller steps start from it again, so no step size recovers. The first NaN-producing
+device is not found. Tolerances only move the failures about:
+
+- The CI run of ce6f187 (the cmfb extracted) lost ff_cold sample 3 at 2.2004 us,
+  0.4 ns into a rising clock edge. That deck ran through with reltol 1e-4, with
+  trtol back at 1, with method=trap, with vntol at 1e-5, or with the cmfb's
+  schematic, and failed earlier (1.104 us) with abstol at 1e-10.
+- vntol at 1e-5 also saved sample 13 above and the start-up bench at reltol 1e-3,
+  and changed no offset by more than 0.1 uV (three CI decks). But thirty samples
+  at tt with it lost sample 21 at reltol 1e-3 (3.204 us) and sample 2 at 5e-4
+  (3.105 us), so the decks keep reltol 5e-4 without it.
+
+The failure rate is about one run in thirty at every setting that fits the CPU
+budget. A lost run leaves its row unmeasured, so offset_cal and cal_time stand in
+signoff/pending with the figures of the other 39 runs.
+
 Read length of the calibration decks
 ------------------------------------
 

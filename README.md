@@ -124,8 +124,8 @@ the run folders by `python3 doc/run_times.py build/signoff`.
 | `make test` | the measurement-script tests, then `signoff run signoff/ota.toml` and `signoff run signoff/reeva.toml` |
 | `make cal CORNER=ss TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
-| `make layout` | DRC and LVS of the drawn OTA core (layout/ota.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS result |
-| `make pex CORNER=tt` | extracts the drawn core (capacitance only) and reruns gain, settle, trim, noise and stab on the extraction at CORNER, without mismatch |
+| `make layout` | DRC and LVS of the drawn cells (layout/ota.tcl, cmfb.tcl, bias.tcl, trim_dac.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS results |
+| `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota and the cmfb |
 | `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
@@ -166,9 +166,9 @@ a line step during an integration adds to the offset that the latch reads.
 | design/ | xschem leaf cells and symbols |
 | spice/ | the switched-capacitor stage and the column, hand-written |
 | rtl/ | sequencer and SAR, and its d_cosim wrapper |
-| layout/ | the drawn OTA core as a Magic Tcl script, and the script that prints its DRC and LVS results |
+| layout/ | the drawn cells (ota, cmfb, bias, trim_dac) as Magic Tcl scripts, and the script that prints their DRC and LVS results |
 | tb/ | ngspice benches and the pixel model |
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
-| signoff/ | configurations (the column, and the drawn core alone), the locked limits and the open items |
+| signoff/ | configurations (the column, and the drawn core with the cells of its gain deck), the locked limits and the open items |
 | doc/ | design review, design notes, the crossings record, the plots and their scripts |
