@@ -211,9 +211,9 @@ ten samples at tt, run directly in ngspice and with `signoff sim`, 2026-12-25).
 
 With `set ngdebug` the failing decks report every step attempt past the last good
 point with node iref at NaN, and `show all` then gives NaN for every device, down
-to the smallest step. A Newton iterate has run into a NaN, and the retries at
-smaller steps start from it again, so no step size recovers. The first NaN-producing
-device is not found. Tolerances only move the failures about:
+to the smallest step. We read this as a Newton iterate that ran into a NaN, which
+the retries at smaller steps keep, so that no step size recovers. The device that
+first returns NaN is not found. Tolerances only move the failures about:
 
 - The CI run of ce6f187 (the cmfb extracted) lost ff_cold sample 3 at 2.2004 us,
   0.4 ns into a rising clock edge. That deck ran through with reltol 1e-4, with
