@@ -136,9 +136,10 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
      - One cal run on the extracted core at tt took 2.95 CPU minutes (signoff
        sim of cal at tt, no mismatch, reltol 5e-4) after the logic-driven decks
        got back trtol 7 (design notes, "Time points of the logic-driven
-       benches"). CI's wall time, CPU time and a table of minutes per bench are
-       in the README. The total is not yet within the budget with margin; it
-       stands in signoff/pending while it is not.
+       benches"). The CI run of c96dba7 took 176.3 CPU minutes in 25.9 minutes
+       on 8 cores; its table of minutes per bench is in the README. Runs spread
+       by about 20 %, so the margin to 200 is thin, and the column benches keep
+       bias and trim_dac on their schematics for it.
    * - 12
      - The capacitor array sits in no analog configuration, so its Metal5
        plates at minimum pitch would pass CI unseen.

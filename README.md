@@ -25,52 +25,72 @@ ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-36164ae with an empty HOME, 2026-12-25. Both configurations ended SIGNOFF OPEN,
-every failing item being listed in signoff/pending. The OTA core is drawn
-(layout/ota.tcl), and every bench simulates its extraction (capacitance only,
-`signoff extract`) with the other cells from their schematics and the logic
-built from rtl/reeva_ctrl.sv by Verilator where the bench runs it. signoff words
-such a row "met on the schematic", because cells other than the ota have no
-layout. No figure comes from the model, which does not exist yet. Worst is over
-every corner that the row names, and over the mismatch samples of a corner where
-the row has samples.
+c96dba7 with an empty HOME, 2026-12-25. The OTA core and the cmfb, bias and trim
+DAC cells are drawn (layout/). signoff/ota.toml ended SIGNOFF PASS: its one row,
+the OTA's gain, ran on the extractions of all four cells. In signoff/reeva.toml
+every bench simulates the extractions of the ota and the cmfb (capacitance only,
+`signoff extract`), bias and trim_dac from their schematics (design notes, "Drawn
+bias and trim DAC in the column benches"), the other cells from their schematics,
+and the logic built from rtl/reeva_ctrl.sv by Verilator where the bench runs it.
+signoff words such a row "met on the schematic", because some cells of each bench
+have no layout. No figure comes from the model, which does not exist yet. Worst is
+over every corner that the row names, and over the mismatch samples of a corner
+where the row has samples.
+
+In that run the calibration of ff_cold sample 3 stopped with a time step too small
+at 2.2004 us (design notes, "Time points of the logic-driven benches"), so signoff
+measured offset_cal, cal_time and the sigma rows nowhere, and signoff/reeva.toml
+ended SIGNOFF OPEN with the two rows in signoff/pending. Their figures below are
+taken from the other 39 run folders (cal.dat through meas/offset.py, and the deck's
+printed t_cal_us). The run of ce6f187, with the same decks, gave the same table.
 
 | row | figure | worst | limit | where |
 |---|---|---|---|---|
 | func_typ | readout.gain | 4.0102 | 3.96 to 4.04 | tt |
 | func_corners | readout.gain | 4.0113 | 3.96 to 4.04 | ff_cold |
-| offset_cal | cal.vos_abs_mv | 0.2424 mV | at most 0.5 | ff_hot sample 3 |
-| cal_time | cal.t_cal_us | 11.552 us | at most 12 | ss_cold sample 5 |
-| trim_range | trim.range_mv | 11.678 mV | at least 10 | ff_cold |
-| trim_step | trim.step_max_mv | 0.4443 mV | at most 0.6 | ss_hot |
-| gain_dc | gain.a0_db | 103.37 dB | at least 80 | ss_hot |
-| pm_loop | stab.pm_deg | 99.88 deg | at least 60 | ff_hot |
-| doublet | settle.tail_pct | 9.5e-5 % | at most 0.01 | ff_hot |
-| settle | settle.t_settle_ns | 365.0 ns | at most 500 | ss_hot |
-| noise | noise.vn_in_uv | 141.0 uV rms | at most 250 | ff_hot (.noise plus kT/C estimate) |
-| power | power.p_mw | 0.442 mW | at most 0.7 | tt |
+| offset_cal | cal.vos_abs_mv | 0.2638 mV | at most 0.5 | ff_hot sample 2; 39 of 40 runs, open in signoff/pending |
+| cal_time | cal.t_cal_us | 11.552 us | at most 12 | ss_hot sample 3; 39 of 40 runs, open in signoff/pending |
+| trim_range | trim.range_mv | 11.677 mV | at least 10 | ff_cold |
+| trim_step | trim.step_max_mv | 0.4467 mV | at most 0.6 | ss_hot |
+| gain_dc | gain.a0_db | 103.21 dB | at least 80 | ss_hot |
+| pm_loop | stab.pm_deg | 99.90 deg | at least 60 | ff_hot |
+| doublet | settle.tail_pct | 1.0e-4 % | at most 0.01 | ff_hot |
+| settle | settle.t_settle_ns | 364.4 ns | at most 500 | ss_hot |
+| noise | noise.vn_in_uv | 140.9 uV rms | at most 250 | ff_hot (.noise plus kT/C estimate) |
+| power | power.p_mw | 0.444 mW | at most 0.7 | tt |
 | cm_loop | stab.pm_cm_deg | 87.3 deg | at least 45 | ss_cold |
 | boost_loops | stab.pm_boost_deg | 58.9 deg | at least 45 | ff_cold |
-| startup | startup.t_us | 8.112 us | at most 10 | ss_cold |
-| offset_cal_line_steps (own) | cal_step.vos_abs_mv | 0.1376 mV | at most 0.5 | tt sample 1 (2 seeds) |
-| gain_dc_low_cm (own) | gain.a0_low_db | 104.93 dB | at least 80 | ss_hot |
+| startup | startup.t_us | 7.914 us | at most 10 | ss_cold |
+| offset_cal_line_steps (own) | cal_step.vos_abs_mv | 0.1421 mV | at most 0.5 | tt sample 1 (2 seeds) |
+| gain_dc_low_cm (own) | gain.a0_low_db | 104.81 dB | at least 80 | ss_hot |
 | gain_dc_swing_high (own) | gain_swing.a0_swing_high_db | not measured at ss_cold | at least 80 | open in signoff/pending |
 | gain_dc_swing_low (own) | gain_swing.a0_swing_low_db | not measured at ss_cold | at least 80 | open in signoff/pending |
-| trim_step_mismatch (own) | trim.step_max_mv | 0.4664 mV | at most 0.6 | ss_hot sample 1 |
-| trim_range_mismatch (own) | trim.range_mv | 11.462 mV | at least 10 | ff_cold sample 2 |
-| latchup_tie (own) | rules.lub_max_um | 16.071 um | at most 20 | drawn core |
-| wide_metal_space (own) | rules.wide_space_margin_um | 0.085 um | at least 0 | drawn core |
-| ota_gain_dc (signoff/ota.toml) | ota_gain.a0_db | 103.39 dB | at least 80 | ss_hot; open in signoff/pending (tool) |
-| gain_dc_stretch | gain.a0_db | 103.37 dB | at least 95 | ss_hot |
-| offset_cal_stretch | cal.vos_abs_mv | 0.2424 mV, missed | at most 0.2 | ff_hot sample 3, 7 of 40 over |
-| offset_pre_sigma | cal.vos_pre_mv | 0.967 mV | reported | tt |
-| offset_post_sigma | cal.vos_mv | 0.139 mV | reported | tt |
+| trim_step_mismatch (own) | trim.step_max_mv | 0.4462 mV | at most 0.6 | ss_hot sample 2 |
+| trim_range_mismatch (own) | trim.range_mv | 11.299 mV | at least 10 | ff_cold sample 1 |
+| latchup_tie (own) | rules.lub_max_um | 16.071 um | at most 20 | ota layout, worst of the four drawn cells |
+| wide_metal_space (own) | rules.wide_space_margin_um | 0.060 um | at least 0 | bias layout, worst of the four drawn cells |
+| ota_gain_dc (signoff/ota.toml) | ota_gain.a0_db | 103.23 dB | at least 80 | ss_hot, all four cells extracted |
+| gain_dc_stretch | gain.a0_db | 103.21 dB | at least 95 | ss_hot |
+| offset_cal_stretch | cal.vos_abs_mv | 0.2638 mV, missed | at most 0.2 | ff_hot sample 2, 4 of 39 runs over |
+| offset_pre_sigma | cal.vos_pre_mv | 0.80 mV | reported | ff_cold (7 runs; each corner 0.79 to 0.80) |
+| offset_post_sigma | cal.vos_mv | 0.14 mV | reported | ff_cold (7 runs; the other corners 0.08 to 0.12) |
 | model_gain, logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | open in signoff/pending |
 
-The drawn core (doc/ota_layout.png) covers 11,794 um2, with zero DRC errors and
-an LVS match of 49 devices and 14 ports in the same run (signoff/ota.toml). The
-settling waveform at ss_hot, the slowest corner, is doc/settle.png, drawn by
-doc/plot_settle.py from that run's settle bench.
+The sigma rows are sample standard deviations over each corner's runs, computed
+from the run folders because signoff measured them nowhere in that run.
+
+The drawn cells, each with zero DRC errors and an LVS match in the same run
+(signoff/ota.toml), are:
+
+| cell | script | area | LVS | plot |
+|---|---|---|---|---|
+| ota | layout/ota.tcl | 11,794 um2 | 49 devices, 14 ports | doc/ota_layout.png |
+| cmfb | layout/cmfb.tcl | 670 um2 | 20 devices, 11 ports | doc/cmfb_layout.png |
+| bias | layout/bias.tcl | 28,257 um2 | 80 devices, 12 ports | doc/bias_layout.png |
+| trim_dac | layout/trim_dac.tcl | 12,051 um2 | 24 devices, 19 ports | doc/trim_dac_layout.png |
+
+The settling waveform at ss_hot, the slowest corner, is doc/settle.png, drawn by
+doc/plot_settle.py from the settle bench of the same run.
 
 The readout gain is 4.010 on the extracted core, against 3.9999 on the schematic
 in the first build. The difference came with the extraction and is within the
@@ -88,33 +108,47 @@ limit 0.5), with a mean of 0.002 mV and a sigma of 0.134 mV; 4 of 29 were over t
 0.2 mV stretch. The pre-trim offset had a sigma of 1.12 mV, and every calibration
 was done 11.552 us after reset release.
 
+On the present decks (ota and cmfb extracted, commit ce6f187) we ran the same 30
+seeds at tt with vntol at 1e-5 added to the calibration deck, a side setting that
+is not committed (2026-12-25, 73 CPU minutes). It lost sample 2 to a time step too
+small. Over the other 29 samples the offset after calibration was at most 0.187 mV
+in magnitude (sample 15), with a mean of -0.042 mV and a sigma of 0.101 mV, and
+none was over the stretch. The pre-trim offset had a sigma of 1.09 mV, and every
+calibration was done 11.552 us after reset release.
+
 ### CPU
 
-The last CI run, `.ci/run` on a clean clone of 243f2e7 (the same circuits, benches
-and rows as 36164ae above), ended SIGNOFF OPEN for both configurations in 21 min
-on 8 cores, and `make test` took 160.1 CPU minutes (9,591 s user and 17 s system)
-as `.ci/run` prints it, about 80 minutes on a 2-core machine. The runs of 36164ae
-and 83b4f71 took 201.4 and 205 CPU minutes on the same decks and rows, so the
-spread between runs on this machine is about 20 %. The table gives the wall
-minutes of each bench's runs in the last run, each one ngspice thread, summed from
-the run folders by `python3 doc/run_times.py build/signoff`.
+The CI run of c96dba7 above took 25.9 minutes on 8 cores, and `make test` took
+176.3 CPU minutes (10,558 s user and 21 s system) as `.ci/run` prints it, about 88
+minutes on a 2-core machine. The run of ce6f187 took 169.1 CPU minutes on the same
+decks, and earlier runs on one set of decks spread by about 20 %, so the margin
+to the budget of 200 is thin. The cmfb's extraction costs little there, while the
+extractions of bias and trim_dac would have added about 45 minutes, which is why
+the column benches keep those two on their schematics. The table gives the wall
+minutes of each bench's runs in the c96dba7 run, each one ngspice thread, summed
+from the run folders by `python3 doc/run_times.py build/signoff`.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| ota | ota_gain | 5 | 0.3 |
-| reeva | cal | 40 | 101.5 |
-| reeva | cal_step | 2 | 5.0 |
-| reeva | gain | 5 | 1.1 |
-| reeva | gain_swing | 5 | 4.1 |
-| reeva | noise | 5 | 2.1 |
-| reeva | power | 1 | 0.6 |
-| reeva | readout | 5 | 11.2 |
-| reeva | rules | 1 | 0.0 |
-| reeva | settle | 5 | 3.9 |
-| reeva | stab | 5 | 2.6 |
-| reeva | startup | 5 | 12.8 |
-| reeva | trim | 14 | 14.5 |
-| all | | 98 | 159.7 |
+| ota | ota_gain | 5 | 0.7 |
+| reeva | cal | 40 | 115.0 |
+| reeva | cal_step | 2 | 5.1 |
+| reeva | gain | 5 | 1.2 |
+| reeva | gain_swing | 5 | 6.3 |
+| reeva | noise | 5 | 2.2 |
+| reeva | power | 1 | 0.7 |
+| reeva | readout | 5 | 11.6 |
+| reeva | rules | 1 | 0.1 |
+| reeva | settle | 5 | 4.2 |
+| reeva | stab | 5 | 2.9 |
+| reeva | startup | 5 | 13.2 |
+| reeva | trim | 14 | 15.9 |
+| all | | 98 | 179.1 |
+
+On a clean clone of c96dba7, `make layout` reported zero DRC errors and an LVS
+match for all four drawn cells, and `make pex CORNER=tt` extracted them and reran
+gain, settle, trim, noise and stab at tt in 3.4 CPU minutes, with every row that
+those benches feed met.
 
 ## Commands
 
