@@ -33,11 +33,12 @@ build/xschem/%.spice: design/%.sch design/*.sym
 build/xschem/ota.spice: design/boost_n.sch design/boost_p.sch
 
 # LAYOUT
-# Each drawn cell is a Magic Tcl script in layout/ that places the kit's generators;
-# Magic runs it in batch and writes the GDS named in OUT.
+# Each drawn cell is a Magic Tcl script in layout/ that places the kit's generators
+# with the shared primitives of layout/common/shapes.tcl; Magic runs it in batch and
+# writes the GDS named in OUT.
 gds: $(GDS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/shapes.tcl
 	@mkdir -p build/layout
 	rm -f $@ build/layout/$*.tmp.gds
 	OUT=build/layout/$*.tmp.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1

@@ -8,41 +8,13 @@
 drc off
 crashbackups stop
 if {[info exists env(OUT)]} {set OUT $env(OUT)} else {set OUT build/layout/bias.gds}
+source [file join [file dirname [info script]] common shapes.tcl]
 
 namespace eval bias {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}
 }
 
 # PRIMITIVES
-proc bias::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc bias::u {v} { return "[format %.3f [bias::snap $v]]um" }
-proc bias::box4 {x0 y0 x1 y1} {
-    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
-}
-proc bias::rect {layer x0 y0 x1 y1} { box4 $x0 $y0 $x1 $y1; paint $layer }
-# a via of the kit's own procedure, a 0.2 um cut box centred on (x, y)
-proc bias::via {n x y} {
-    box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    # the kit's procedures read the box in internal units
-    units internal
-    switch $n {
-        1 { sg13g2::via1_draw }
-        2 { sg13g2::via2_draw }
-        3 { sg13g2::via3_draw }
-        4 { sg13g2::via4_draw }
-    }
-    units microns
-}
-# Metal1 up to Metal3 on one point, with Metal2 large enough for its minimum area
-proc bias::stack13 {x y} {
-    via 1 $x $y
-    rect m2 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
-    via 2 $x $y
-}
-proc bias::label_on {net layer x y} {
-    box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    label $net c $layer
-}
 proc bias::place {cell name x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [u $x] [u $y]
@@ -175,21 +147,6 @@ proc bias::up {net name j y0 y} {
     via 3 $x $y
     rect m3 [- $x 0.3] [- $y 0.2] [+ $X($net) 0.3] [+ $y 0.2]
     conn $net $y
-}
-# a guard ring of the kit's procedure, contact centres on the box X0 Y0 X1 Y1
-proc bias::ring {type x0 y0 x1 y1} {
-    if {$type eq "p"} {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvpsd \
-            plus_contact_type hvpsc sub_type psub guard_sub_type psub guard_sub_surround 0 \
-            diff_width 0.4]]
-    } else {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvnsd \
-            plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 \
-            diff_width 0.4]]
-    }
-    box4 [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0] [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0]
-    sg13g2::guard_ring [- $x1 $x0] [- $y1 $y0] $par
-    if {$type eq "n"} { rect nwell [- $x0 0.77] [- $y0 0.77] [+ $x1 0.77] [+ $y1 0.77] }
 }
 # a Metal1 bar from an island's end contact to a ring side at X, over the row's middle
 proc bias::tie {name j xring} {

@@ -9,36 +9,13 @@
 drc off
 crashbackups stop
 if {[info exists env(OUT)]} {set OUT $env(OUT)} else {set OUT build/layout/cmfb.gds}
+source [file join [file dirname [info script]] common shapes.tcl]
 
 namespace eval cmfb {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}
 }
 
 # PRIMITIVES
-proc cmfb::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc cmfb::u {v} { return "[format %.3f [cmfb::snap $v]]um" }
-proc cmfb::box4 {x0 y0 x1 y1} {
-    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
-}
-proc cmfb::rect {layer x0 y0 x1 y1} { box4 $x0 $y0 $x1 $y1; paint $layer }
-# a via of the kit's own procedure, a 0.2 um cut box centred on (x, y); 5 is TopVia1
-proc cmfb::via {n x y} {
-    if {$n == 5} {
-        box4 [- $x 0.31] [- $y 0.31] [+ $x 0.31] [+ $y 0.31]
-    } else {
-        box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    }
-    # the kit's procedures read the box in internal units
-    units internal
-    switch $n {
-        1 { sg13g2::via1_draw }
-        2 { sg13g2::via2_draw }
-        3 { sg13g2::via3_draw }
-        4 { sg13g2::via4_draw }
-        5 { sg13g2::via5_draw }
-    }
-    units microns
-}
 # Metal3 up to Metal5 on one point, with a Metal4 pad large enough for its minimum area
 proc cmfb::stack35 {x y} {
     via 3 $x $y
@@ -51,10 +28,7 @@ proc cmfb::stack56 {x y} {
     via 5 $x $y
 }
 # the ring's Metal1 is only 0.16 um wide, so labels are small
-proc cmfb::label_on {net layer x y} {
-    box4 [- $x 0.05] [- $y 0.05] [+ $x 0.05] [+ $y 0.05]
-    label $net c $layer
-}
+proc cmfb::label_on {net layer x y} { shapes::label_on $net $layer $x $y 0.05 }
 # a Metal3 line across at Y, 0.3 um wide, from X0 to X1
 proc cmfb::line {y x0 x1} { rect m3 $x0 [- $y 0.15] $x1 [+ $y 0.15] }
 
@@ -137,22 +111,6 @@ proc cmfb::grow {name k ext} {
 proc cmfb::strap {net y x0 x1 row} {
     rect m3 $x0 [- $y 0.145] $x1 [+ $y 0.145]
     foreach x [xs_of $row $net gates] { via 2 $x $y }
-}
-# a guard ring of the kit's procedure, contact centres on the box X0 Y0 X1 Y1
-proc cmfb::ring {type x0 y0 x1 y1} {
-    lassign [list [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]] x0 y0 x1 y1
-    if {$type eq "p"} {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvpsd \
-            plus_contact_type hvpsc sub_type psub guard_sub_type psub guard_sub_surround 0 \
-            diff_width 0.4]]
-    } else {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvnsd \
-            plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 \
-            diff_width 0.4]]
-    }
-    box4 [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0] [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0]
-    sg13g2::guard_ring [- $x1 $x0] [- $y1 $y0] $par
-    if {$type eq "n"} { rect nwell [- $x0 0.77] [- $y0 0.77] [+ $x1 0.77] [+ $y1 0.77] }
 }
 # a cap_cmim of W um square centred on (X, Y)
 proc cmfb::cap {name w x y} {

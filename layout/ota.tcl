@@ -7,40 +7,10 @@
 drc off
 crashbackups stop
 if {[info exists env(OUT)]} {set OUT $env(OUT)} else {set OUT build/layout/ota.gds}
+source [file join [file dirname [info script]] common shapes.tcl]
 
 namespace eval ota {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
-}
-
-# PRIMITIVES
-proc ota::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc ota::u {v} { return "[format %.3f [ota::snap $v]]um" }
-proc ota::box4 {x0 y0 x1 y1} {
-    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
-}
-proc ota::rect {layer x0 y0 x1 y1} { box4 $x0 $y0 $x1 $y1; paint $layer }
-# A via of the kit's own procedure, a 0.2 um cut box centred on (x, y).
-proc ota::via {n x y} {
-    box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    # the kit's procedures read the box in internal units
-    units internal
-    switch $n {
-        1 { sg13g2::via1_draw }
-        2 { sg13g2::via2_draw }
-        3 { sg13g2::via3_draw }
-        4 { sg13g2::via4_draw }
-    }
-    units microns
-}
-# Metal1 up to Metal3 on one point, with Metal2 large enough for its minimum area.
-proc ota::stack13 {x y} {
-    via 1 $x $y
-    rect m2 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
-    via 2 $x $y
-}
-proc ota::label_on {net layer x y} {
-    box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    label $net c $layer
+    namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}
 }
 
 # DEVICES
@@ -164,22 +134,6 @@ proc ota::strap {net side x0 x1 isl} {
 # trunk NET X Y0 Y1: a Metal4 trunk; drop X Y: a Via3 onto it
 proc ota::trunk {net x y0 y1 {hw 0.25}} { rect m4 [- $x $hw] $y0 [+ $x $hw] $y1 }
 proc ota::drop {x y} { via 3 $x $y }
-# a guard ring of the kit's procedure, contact centres on the box X0 Y0 X1 Y1
-proc ota::ring {type x0 y0 x1 y1} {
-    lassign [list [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]] x0 y0 x1 y1
-    if {$type eq "p"} {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvpsd \
-            plus_contact_type hvpsc sub_type psub guard_sub_type psub guard_sub_surround 0 \
-            diff_width 0.4]]
-    } else {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvnsd \
-            plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 \
-            diff_width 0.4]]
-    }
-    box4 [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0] [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0]
-    sg13g2::guard_ring [- $x1 $x0] [- $y1 $y0] $par
-    if {$type eq "n"} { rect nwell [- $x0 0.77] [- $y0 0.77] [+ $x1 0.77] [+ $y1 0.77] }
-}
 # a Metal1 bar from an island's end stripe to a ring side at X, over the row's middle
 proc ota::tie {name j xring} {
     variable D

@@ -7,29 +7,13 @@
 drc off
 crashbackups stop
 if {[info exists env(OUT)]} {set OUT $env(OUT)} else {set OUT build/layout/trim_dac.gds}
+source [file join [file dirname [info script]] common shapes.tcl]
 
 namespace eval dac {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}
 }
 
 # PRIMITIVES
-proc dac::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc dac::u {v} { return "[format %.3f [dac::snap $v]]um" }
-proc dac::box4 {x0 y0 x1 y1} {
-    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
-}
-proc dac::rect {layer x0 y0 x1 y1} { box4 $x0 $y0 $x1 $y1; paint $layer }
-proc dac::via {n x y} {
-    box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    # the kit's procedures read the box in internal units
-    units internal
-    switch $n {
-        1 { sg13g2::via1_draw }
-        2 { sg13g2::via2_draw }
-        3 { sg13g2::via3_draw }
-    }
-    units microns
-}
 # Metal1 up to Metal4 on one point
 proc dac::stack14 {x y} {
     via 1 $x $y
@@ -37,10 +21,6 @@ proc dac::stack14 {x y} {
     via 2 $x $y
     rect m3 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
     via 3 $x $y
-}
-proc dac::label_on {net layer x y} {
-    box4 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    label $net c $layer
 }
 
 # DEVICES
@@ -122,21 +102,6 @@ proc dac::track {net y xs xt {hw 0.15}} {
     set xs [lsort -real [concat $xs $xt]]
     rect m3 [- [lindex $xs 0] 0.3] [- $y $hw] [+ [lindex $xs end] 0.3] [+ $y $hw]
     conn $net $xt $y
-}
-# a guard ring of the kit's procedure, contact centres on the box X0 Y0 X1 Y1
-proc dac::ring {type x0 y0 x1 y1} {
-    if {$type eq "p"} {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvpsd \
-            plus_contact_type hvpsc sub_type psub guard_sub_type psub guard_sub_surround 0 \
-            diff_width 0.4]]
-    } else {
-        set par [dict merge $sg13g2::ruleset [dict create plus_diff_type hvnsd \
-            plus_contact_type hvnsc sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 \
-            diff_width 0.4]]
-    }
-    box4 [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0] [/ [+ $x0 $x1] 2.0] [/ [+ $y0 $y1] 2.0]
-    sg13g2::guard_ring [- $x1 $x0] [- $y1 $y0] $par
-    if {$type eq "n"} { rect nwell [- $x0 0.77] [- $y0 0.77] [+ $x1 0.77] [+ $y1 0.77] }
 }
 # a straight n+ tap of the ring's kind from X0 to X1 at Y, with a Metal1 bar on it
 proc dac::tap {x0 x1 y} {

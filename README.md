@@ -201,7 +201,7 @@ a line step during an integration adds to the offset that the latch reads.
 | design/ | xschem leaf cells and symbols |
 | spice/ | the switched-capacitor stage and the column, hand-written |
 | rtl/ | sequencer and SAR, and its d_cosim wrapper |
-| layout/ | the drawn cells (ota, cmfb, bias, trim_dac) as Magic Tcl scripts, and the script that prints their DRC and LVS results |
+| layout/ | the drawn cells (ota, cmfb, bias, trim_dac) as Magic Tcl scripts with their shared drawing primitives (common/shapes.tcl), and the script that prints their DRC and LVS results |
 | tb/ | ngspice benches and the pixel model |
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
