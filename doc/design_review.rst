@@ -174,7 +174,7 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
        operating point fell back to a transient one or sits off centre.
      - Row ``ota_gain_dc`` of signoff/ota.toml: 103.23 dB worst at ss_hot,
        with the ota, cmfb, bias and trim_dac all drawn and simulated from
-       their extractions (signoff run of signoff/ota.toml, SIGNOFF PASS).
+       their extractions (CI run of c96dba7, SIGNOFF PASS).
    * - 16
      - Once the ota loses its wire loads, a schematic noise figure has none.
      - low

@@ -174,6 +174,7 @@ def main(paths):
         else:
             space_text = "no wide line"
         print(f"{path}: LU.b {tie_text}; wide-metal spacing {space_text}")
+
         if space and (space_worst is None or space[0] < space_worst[0]):
             space_worst = space + (path,)
 
