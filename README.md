@@ -120,10 +120,11 @@ calibration was done 11.552 us after reset release.
 
 The CI run of c96dba7 above took 25.9 minutes on 8 cores, and `make test` took
 176.3 CPU minutes (10,558 s user and 21 s system) as `.ci/run` prints it, about 88
-minutes on a 2-core machine. The runs of ce6f187 and 0fcf42b took 169.1 and 171.0
-CPU minutes on the same decks (0fcf42b in 24.9 minutes, with the same table of
-rows), and earlier runs on one set of decks spread by about 20 %, so the margin to
-the budget of 200 is thin. The cmfb's extraction costs little there, while the
+minutes on a 2-core machine. The runs of ce6f187, 0fcf42b and 30edccf took 169.1,
+171.0 and 191.7 CPU minutes on the same decks, each with the same table of rows
+(30edccf in 27.6 minutes, 11,476 s user and 23 s system, about 96 minutes on a
+2-core machine). Identical runs on this machine thus spread by 13 %, and the
+margin to the budget of 200 is thin. The cmfb's extraction costs little there, while the
 extractions of bias and trim_dac would have added about 45 minutes, which is why
 the column benches keep those two on their schematics. The table gives the wall
 minutes of each bench's runs in the c96dba7 run, each one ngspice thread, summed
