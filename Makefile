@@ -9,7 +9,7 @@ TEMP ?=
 SEED ?= 1
 JOBS ?= $(shell nproc)
 
-CELLS := ota boost_n boost_p cmfb clkgen trim_dac latch lvlshift tgate bias
+CELLS := ota boost_n boost_p cmfb clkgen trim_dac latch lvlshift tgate bias capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/reeva_ctrl_cosim.so
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -3,21 +3,10 @@
 .subckt sc_stage pix ref inp inn outp outn cmfb s1 s1b s2 s2b s3 s3b cmsel cmselb clk
 + vbcm vocm vcm_in vdda vssa
 
-* SAMPLING CAPACITORS
-* Cu = 250 fF, 12.85 um square in cap_cmim. Cs is four repeated units so that it
-* matches Cf in edge and corner, which keeps the gain ratio at 4 over corners.
-XCsp1 pix inp cap_cmim w=12.85u l=12.85u
-XCsp2 pix inp cap_cmim w=12.85u l=12.85u
-XCsp3 pix inp cap_cmim w=12.85u l=12.85u
-XCsp4 pix inp cap_cmim w=12.85u l=12.85u
-XCsn1 ref inn cap_cmim w=12.85u l=12.85u
-XCsn2 ref inn cap_cmim w=12.85u l=12.85u
-XCsn3 ref inn cap_cmim w=12.85u l=12.85u
-XCsn4 ref inn cap_cmim w=12.85u l=12.85u
-
-* FEEDBACK CAPACITORS
-XCfp inp outn cap_cmim w=12.85u l=12.85u
-XCfn inn outp cap_cmim w=12.85u l=12.85u
+* CAPACITOR ARRAY
+* Cs = 4 Cu and Cf = Cu per side, Cu = 250 fF in cap_cmim, drawn as one
+* common-centroid array (capbank).
+Xcaps pix ref inp inn outp outn vssa capbank
 
 * SWITCHES
 XS1p inp vcm_in s1 s1b vdda vssa tgate
