@@ -103,10 +103,21 @@ pex: check-args all
 	signoff extract signoff/ota.toml $(LAYOUTS)
 	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS)
 
-# NOT BUILT YET
+# MODEL
+# The model bench simulates the stage at CORNER and prints the model's figures
+# beside the transistors'; cal-yield reruns it and prints the 2000 modelled
+# calibrations drawn from SEED.
+MODEL_OUT = build/model/$(CORNER)$(if $(TEMP),_$(TEMP)C)
 
-model cal-yield:
-	@echo "error: the Python model and the modelled calibration yield are not built yet"; exit 1
+model: check-args all
+	rm -rf $(MODEL_OUT)
+	signoff sim $(CONFIG) model --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j 1 --out $(MODEL_OUT); rc=$$?; \
+	python3 model/report.py gain $(MODEL_OUT) && exit $$rc
+
+cal-yield: check-args all
+	rm -rf $(MODEL_OUT)
+	MODEL_SEED=$(SEED) signoff sim $(CONFIG) model --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j 1 --out $(MODEL_OUT) >/dev/null; rc=$$?; \
+	python3 model/report.py yield $(MODEL_OUT) && exit $$rc
 
 clean:
 	rm -rf build

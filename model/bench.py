@@ -227,13 +227,21 @@ def main():
     seed = int(os.environ.get("MODEL_SEED") or 1)
     rng = np.random.default_rng(seed)
     n = CALIBRATIONS
-    codes, after = reeva.calibrate(
+    codes, after, trials, seen = reeva.calibrate(
         offset=rng.normal(0, OFFSET_SIGMA_V, n), trim=table, half=half, mode_shift=mode_shift,
         gain=gain, latch=rng.normal(0, LATCH_SIGMA_V, n),
         noise=rng.normal(0, sigma_noise, (n, reeva.DECISIONS)),
         unit_errors=rng.normal(0, UNIT_SIGMA, (n, reeva.DECISIONS)) / np.sqrt(2.0 ** np.arange(6)),
         fixed_error=rng.normal(0, UNIT_SIGMA, n), half_error=rng.normal(0, UNIT_SIGMA, n),
         step=step)
+
+    np.savetxt(os.path.join(folder, "cal_offsets.dat"), 1e3 * after, fmt="%.6f",
+               header="offset after calibration, mV (model)")
+    np.savetxt(os.path.join(folder, "cal_search.dat"),
+               np.column_stack([np.arange(reeva.DECISIONS), [t[0] for t in trials],
+                                [1e3 * s[0] for s in seen], np.full(reeva.DECISIONS, codes[0])]),
+               fmt="%.6f", header="decision, trial code, latch input in mV, final code "
+               "(model, first calibration)")
 
     figures = {
         "gain_err_pct": 100 * abs(g_model / g_transient - 1),
@@ -264,6 +272,7 @@ def main():
         "sn_nv": 1e9 * math.sqrt(sn),
         "noise_dec_uv": 1e6 * sigma_noise,
         "latch_in_uv": 1e6 * LATCH_SIGMA_V / gain,
+        "calibrations": n,
         "cal_yield_pct": 100 * float(np.mean(np.abs(after) <= LIMIT_V)),
         "cal_worst_mv": 1e3 * float(np.max(np.abs(after))),
         "cal_sigma_mv": 1e3 * float(np.std(after)),

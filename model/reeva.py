@@ -285,12 +285,13 @@ def calibrate(offset, trim, half, mode_shift, gain, latch, noise, unit_errors, f
               half_error, step):
     """Modelled calibrations, one per entry of the drawn arrays. trim holds the
     read-mode offset of the nominal circuit at codes -32 to 31; offset is each
-    column's own offset on top of it. Returns (final codes, offsets after
-    calibration in read mode)."""
+    column's own offset on top of it. Returns the final codes, the offsets after
+    calibration in read mode, and for each decision the trial codes and the
+    integrated differential output that the latch saw."""
     count = len(offset)
     table = np.asarray(trim)
-    columns = np.arange(count)
     decisions = iter(range(DECISIONS))
+    seen = []
 
     def read(code):
         return offset + table[code + MIDSCALE] + dac_error(code, unit_errors, fixed_error, step)
@@ -298,7 +299,9 @@ def calibrate(offset, trim, half, mode_shift, gain, latch, noise, unit_errors, f
     def decide(code):
         k = next(decisions)
         held = read(code) + mode_shift + half * (1 + half_error)
-        return gain * held + latch + gain * noise[columns, k] > 0
+        output = gain * (held + noise[:, k]) + latch
+        seen.append(output)
+        return output > 0
 
-    codes, _ = search(decide, count)
-    return codes, read(codes)
+    codes, trials = search(decide, count)
+    return codes, read(codes), trials, seen
