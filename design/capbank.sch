@@ -34,7 +34,62 @@ C {lab_pin.sym} 680 230 0 1 {name=l18 lab=ref}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CFn model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=l19 lab=inn}
 C {lab_pin.sym} 840 230 0 1 {name=l20 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CD1 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 370 0 1 {name=l21 lab=vssa}
+C {lab_pin.sym} 200 430 0 1 {name=l22 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 360 400 0 0 {name=CD2 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 370 0 1 {name=l23 lab=vssa}
+C {lab_pin.sym} 360 430 0 1 {name=l24 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CD3 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 370 0 1 {name=l25 lab=vssa}
+C {lab_pin.sym} 520 430 0 1 {name=l26 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 680 400 0 0 {name=CD4 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 370 0 1 {name=l27 lab=vssa}
+C {lab_pin.sym} 680 430 0 1 {name=l28 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 840 400 0 0 {name=CD5 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 370 0 1 {name=l29 lab=vssa}
+C {lab_pin.sym} 840 430 0 1 {name=l30 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CD6 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 1 {name=l31 lab=vssa}
+C {lab_pin.sym} 1000 430 0 1 {name=l32 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1160 400 0 0 {name=CD7 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 370 0 1 {name=l33 lab=vssa}
+C {lab_pin.sym} 1160 430 0 1 {name=l34 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1320 400 0 0 {name=CD8 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l35 lab=vssa}
+C {lab_pin.sym} 1320 430 0 1 {name=l36 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1480 400 0 0 {name=CD9 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 370 0 1 {name=l37 lab=vssa}
+C {lab_pin.sym} 1480 430 0 1 {name=l38 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CD10 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 570 0 1 {name=l39 lab=vssa}
+C {lab_pin.sym} 200 630 0 1 {name=l40 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=CD11 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 570 0 1 {name=l41 lab=vssa}
+C {lab_pin.sym} 360 630 0 1 {name=l42 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CD12 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l43 lab=vssa}
+C {lab_pin.sym} 520 630 0 1 {name=l44 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 680 600 0 0 {name=CD13 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 570 0 1 {name=l45 lab=vssa}
+C {lab_pin.sym} 680 630 0 1 {name=l46 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 840 600 0 0 {name=CD14 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 570 0 1 {name=l47 lab=vssa}
+C {lab_pin.sym} 840 630 0 1 {name=l48 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CD15 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 570 0 1 {name=l49 lab=vssa}
+C {lab_pin.sym} 1000 630 0 1 {name=l50 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1160 600 0 0 {name=CD16 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 570 0 1 {name=l51 lab=vssa}
+C {lab_pin.sym} 1160 630 0 1 {name=l52 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1320 600 0 0 {name=CD17 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 1 {name=l53 lab=vssa}
+C {lab_pin.sym} 1320 630 0 1 {name=l54 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 1480 600 0 0 {name=CD18 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 570 0 1 {name=l55 lab=vssa}
+C {lab_pin.sym} 1480 630 0 1 {name=l56 lab=vssa}
 T {Cu = 250 fF, top plates on inp and inn, bottom plates on the driven nets} 200 -120 0 0 0.3 0.3 {}
+T {dummy ring as drawn, both plates on vssa} 200 330 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=pix}
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=ref}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=inp}
