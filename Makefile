@@ -89,18 +89,22 @@ meas-test:
 
 signoff: all
 	signoff run signoff/ota.toml -j $(JOBS)
+	signoff run signoff/capbank.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: meas-test signoff
 
 # DRC and LVS of the drawn cells, then their extraction (capacitance only) and the
 # benches that use the ota, on the extraction. The extraction is flat, so meas/stab.py
-# breaks the boost loops at the cascode gates rather than at booster instances.
+# breaks the boost loops at the cascode gates rather than at booster instances. The
+# capacitor array has a configuration of its own.
 layout: netlists gds
-	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; exit $$rc
+	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; \
+	signoff run signoff/capbank.toml --only drc,lvs -j $(JOBS) || rc=1; python3 layout/report.py capbank; exit $$rc
 
 pex: check-args all
-	signoff extract signoff/ota.toml $(LAYOUTS)
+	signoff extract signoff/ota.toml $(filter-out capbank,$(LAYOUTS))
+	signoff extract signoff/capbank.toml capbank
 	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS)
 
 # NOT BUILT YET
