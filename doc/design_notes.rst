@@ -464,3 +464,23 @@ OTA's gain moved from 106.597 to 106.611 dB and the supply current from 133.85 t
 and on its extraction). signoff/ota.toml judges the OTA's gain on all four extractions. The
 cmfb costs little and showed its clock coupling on the extraction (above), so the
 column benches simulate its extraction.
+
+Cross terms of the capacitor array
+----------------------------------
+
+The first extraction of the drawn array read 30.7 aF from inp to ref and from inn
+to pix (signoff extract of the first draft). We split the nets into labelled pieces
+in a copy of the flattened layout and extracted that with Magic outside CI (not
+kept), which showed two causes. Each unit's exits sat 3 um off its centre, so a
+bottom plate's Metal4 exit came 7.9 um from the next unit's top plate, inside the
+8 um halo in which Magic couples an edge, and every pair of neighbours in a row
+took 4.7 aF. Magic also couples a TopVia2 to Metal3 and Metal4 straight through
+the vssa Metal5 sheet (a lone TopVia2 5 um beside a Metal3 line under a sheet gave
+6 aF), so each TopVia2 of the jumpers took 21 aF from the bus below it.
+
+The exits now leave 1.5 um from each unit's centre, and the bottom plates' buses
+run under the dummy rows, more than 8 um from every TopVia2. The extraction now
+reads 1.3 aF from inp to ref and from inn to pix and none from inp to outp or inn
+to outn, and each side's Cs/Cf is within 1.2e-4 % of 4 at every corner (signoff run
+signoff/capbank.toml). The same extraction puts 18.9 fF from each input to the
+substrate through the sheet, which lands on ground like vssa.
