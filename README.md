@@ -80,7 +80,8 @@ The sigma rows are sample standard deviations over each corner's runs, computed
 from the run folders because signoff measured them nowhere in that run.
 
 The drawn cells, each with zero DRC errors and an LVS match in the same run
-(signoff/ota.toml), are:
+(signoff/ota.toml for the first four, signoff/capbank.toml for the capacitor
+array), are:
 
 | cell | script | area | LVS | plot |
 |---|---|---|---|---|
@@ -88,6 +89,27 @@ The drawn cells, each with zero DRC errors and an LVS match in the same run
 | cmfb | layout/cmfb.tcl | 670 um2 | 20 devices, 11 ports | doc/cmfb_layout.png |
 | bias | layout/bias.tcl | 28,257 um2 | 80 devices, 12 ports | doc/bias_layout.png |
 | trim_dac | layout/trim_dac.tcl | 12,051 um2 | 24 devices, 19 ports | doc/trim_dac_layout.png |
+| capbank | layout/capbank.tcl | 14,678 um2 | 28 devices (18 of them dummies), 7 ports | doc/capbank_layout.png |
+
+The capacitor array was drawn after the CI run above. `signoff run
+signoff/capbank.toml` on commit ec07458 ended SIGNOFF PASS in 12.8 CPU seconds.
+Its one row reads the transfer capacitances of the extracted array:
+
+| row | figure | worst | limit | where |
+|---|---|---|---|---|
+| capbank_ratio (signoff/capbank.toml) | capbank.ratio_err_pct | 1.2e-4 % | at most 0.1 | ff_cold and ff_hot, both sides alike |
+
+Cs/Cf is 3.999996 on each side at tt (Cs 1002.72 fF, Cf 250.68 fF), and the
+extraction puts 1.3 aF from inp to ref and from inn to pix, and none from inp to
+outp or inn to outn. Its Metal5 plates keep 0.1 um more than the wide-metal
+rule's 0.6 um from the vssa sheet (meas/rules.py on the same layout). The column
+benches now simulate this extraction. Of the rows above only gain and settle were
+rerun with it, at tt (signoff sim on commit ec07458). Against the schematic array
+(gain from the same bench on d34d637, settle from this commit with the array's
+layout entry taken out) closed_gain moved from 3.99956 to 3.99951,
+settle.t_settle_ns from 315.6 to 327.4 ns and settle.tail_pct from 1.6e-5 to
+1.1e-5 %. The slower settling goes with the array's wiring on inp and inn, about
+64 fF each to vssa and the substrate, which lowers the feedback factor.
 
 The settling waveform at ss_hot, the slowest corner, is doc/settle.png, drawn by
 doc/plot_settle.py from the settle bench of the same run.
@@ -157,11 +179,11 @@ those benches feed met.
 | command | what it does |
 |---|---|
 | `make typ` | the whole column at tt: power-up with reset held (from the bleed-path operating point; the supply ramp itself is the startup bench), calibration through the logic, a read-mode episode, a dark and a full-scale readout; prints `readout.gain` |
-| `make test` | the measurement-script tests, then `signoff run signoff/ota.toml` and `signoff run signoff/reeva.toml` |
+| `make test` | the measurement-script tests, then `signoff run` on signoff/ota.toml, signoff/capbank.toml and signoff/reeva.toml |
 | `make cal CORNER=ss TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
-| `make layout` | DRC and LVS of the drawn cells (layout/ota.tcl, cmfb.tcl, bias.tcl, trim_dac.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS results |
-| `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota and the cmfb |
+| `make layout` | DRC and LVS of the drawn cells (layout/ota.tcl, cmfb.tcl, bias.tcl, trim_dac.tcl, capbank.tcl) through `signoff run --only drc,lvs` on signoff/ota.toml and signoff/capbank.toml, then the DRC count and the LVS results |
+| `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota, the cmfb and the capacitor array |
 | `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
@@ -202,9 +224,9 @@ a line step during an integration adds to the offset that the latch reads.
 | design/ | xschem leaf cells and symbols |
 | spice/ | the switched-capacitor stage and the column, hand-written |
 | rtl/ | sequencer and SAR, and its d_cosim wrapper |
-| layout/ | the drawn cells (ota, cmfb, bias, trim_dac) as Magic Tcl scripts with their shared drawing primitives (common/shapes.tcl), and the script that prints their DRC and LVS results |
+| layout/ | the drawn cells (ota, cmfb, bias, trim_dac, capbank) as Magic Tcl scripts with their shared drawing primitives (common/shapes.tcl), and the script that prints their DRC and LVS results |
 | tb/ | ngspice benches and the pixel model |
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
-| signoff/ | configurations (the column, and the drawn core with the cells of its gain deck), the locked limits and the open items |
+| signoff/ | configurations (the column, the drawn core with the cells of its gain deck, and the capacitor array), the locked limits and the open items |
 | doc/ | design review, design notes, the crossings record, the plots and their scripts |
