@@ -98,8 +98,8 @@ Second round
 
 A later review read the specification and the changed plan (the drawn core, the
 capacitor array, the model, the logic sign-off and the CPU budget) and worked
-cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
-(the model, the capacitor array and the logic's own benches); their rows say so.
+cases through it. Findings 9, 10, 13 and 23 concern parts that come later (the
+model and the logic's own benches); their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -117,8 +117,10 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
      - high
      - The model solves the two-sided charge balance with the full extracted
        capacitance matrix, and vssa shields separate the inp and inn routes.
-     - Not built yet: the model and the drawn capacitor array come later and
-       are listed in signoff/pending (``model``, ``reeva:spec:model_gain``).
+     - The drawn array's shields are built: its extraction holds 1.3 aF from
+       inp to ref and from inn to pix and none from inp to outp or inn to outn
+       (signoff run signoff/capbank.toml on ec07458). The model is not built yet
+       and is listed in signoff/pending (``model``, ``reeva:spec:model_gain``).
    * - 10
      - The model took A0 at the balanced point, while the readout puts each
        output at vocm ± 0.5 V with the input common mode 0.29 V low.
@@ -146,8 +148,10 @@ cases through it. Findings 9, 10, 12, 13 and 23 concern parts that come later
      - high
      - signoff/capbank.toml of kind analog, and the wide-metal script on its
        layout.
-     - Not built yet: the capacitor array comes later (signoff/pending). The
-       wide-metal script (meas/rules.py) is built and runs on the four drawn cells.
+     - signoff/capbank.toml passes DRC, LVS and its ratio row, within 1.2e-4 %
+       of 4 at every corner (signoff run on ec07458). The rules bench runs
+       meas/rules.py on the array too, which finds its ten plates wide and
+       0.1 um clear of the rule's 0.6 um.
    * - 13
      - A latch offset in the behavioural column makes correct RTL fail a
        nearest-code check.
