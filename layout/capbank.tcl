@@ -3,7 +3,9 @@
 # plate, and TopMetal1 is a vssa grid between all units. Top plates leave on TopMetal2
 # above that shield, bottom plates on Metal4 and Metal3 below it. The cell is symmetric
 # under a half turn about its centre: each unit, route and label of one half maps onto
-# one of the other half, with the two sides' nets swapped.
+# one of the other half, with the two sides' nets swapped. A mirror would not do: inp
+# and inn each cross from one half to the other, and a mirror puts both crossings on
+# the same spot of its axis.
 
 drc off
 crashbackups stop
