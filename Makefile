@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists cosim gds typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args
+.PHONY: all netlists cosim gds typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args logic reset-test flow
 
 all: netlists cosim gds
 
@@ -56,6 +56,25 @@ $(COSIM): rtl/reeva_ctrl.sv rtl/reeva_ctrl_cosim.sv
 	cd build/cosim && ngspice vlnggen reeva_ctrl_cosim.v $(CURDIR)/rtl/reeva_ctrl.sv >vlnggen.log 2>&1
 	@test -s build/cosim/reeva_ctrl_cosim.so || { echo "error: vlnggen built no library, see build/cosim/vlnggen.log"; exit 1; }
 	cp build/cosim/reeva_ctrl_cosim.so $@
+
+# LOGIC SIGN-OFF
+# The sequencer alone: its bench around a behavioural column and its reset test in
+# Icarus, and the stock ORFS flow at the kit's slow and fast corners.
+LOGIC_DIR ?= build/logic
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/logic_tb.vvp rtl/reeva_ctrl.sv tb/logic_tb.sv
+	vvp -n $(LOGIC_DIR)/logic_tb.vvp
+
+reset-test:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/reset_tb.vvp rtl/reeva_ctrl.sv tb/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset_tb.vvp
+
+flow:
+	flow/run.sh
 
 # SIMULATION
 # CORNER takes a corner or a process. A process runs at its corners' supply

@@ -115,24 +115,55 @@ module reeva_ctrl (
       mode_next = AMPLIFY;
     end
 
-  // These flops keep no reset because they must follow read_req while rst_n is low.
-  // They are unknown until the first rising and falling edges, so the clock must
-  // run during reset.
+  // RESET ENTRY
+  // The switch flops must follow read_req while rst_n is low, so rst_n cannot hold
+  // them. The falling edge of rst_n sets open_all instead, which opens every switch
+  // at once and is cleared by the first rising clock edge. The switches of the reset
+  // or read mode then close one clock later, as in normal operation. open_seen is
+  // held low while rst_n is high, so it is known at every falling edge of rst_n, and
+  // open_all acts only while rst_n is low, so a state left from power-up cannot hold
+  // the switches open once rst_n is high.
+  logic open_all;                     // set by the falling edge of rst_n
+  logic open_seen;                    // rising edge met with open_all set
+  logic force_open;                   // every switch forced open
+
+  always_ff @(negedge rst_n or posedge open_seen)
+    if (open_seen) open_all <= 1'b0;
+    else           open_all <= 1'b1;
+
+  always_ff @(posedge clk or posedge rst_n)
+    if (rst_n) open_seen <= 1'b0;
+    else       open_seen <= open_all;
+
+  assign force_open = open_all && !rst_n;
+
+  // SWITCHES
   logic want_s1, want_s2, want_s3;
   logic held_s1, held_s2, held_s3;
 
-  always_ff @(posedge clk) begin
-    want_s1 <= mode_next == SAMPLE || mode_next == INTEGRATE;
-    want_s3 <= mode_next == SAMPLE;
-    want_s2 <= mode_next == READ;
-    cmsel   <= mode_next == READ;
-  end
+  always_ff @(posedge clk or posedge force_open)
+    if (force_open) begin
+      want_s1 <= 1'b0;
+      want_s3 <= 1'b0;
+      want_s2 <= 1'b0;
+      cmsel   <= 1'b0;
+    end else begin
+      want_s1 <= mode_next == SAMPLE || mode_next == INTEGRATE;
+      want_s3 <= mode_next == SAMPLE;
+      want_s2 <= mode_next == READ;
+      cmsel   <= mode_next == READ;
+    end
 
-  always_ff @(negedge clk) begin
-    held_s1 <= want_s1;
-    held_s2 <= want_s2;
-    held_s3 <= want_s3;
-  end
+  always_ff @(negedge clk or posedge force_open)
+    if (force_open) begin
+      held_s1 <= 1'b0;
+      held_s2 <= 1'b0;
+      held_s3 <= 1'b0;
+    end else begin
+      held_s1 <= want_s1;
+      held_s2 <= want_s2;
+      held_s3 <= want_s3;
+    end
 
   // Switches open on the rising edge, and a switch that conflicts with one just
   // opened closes on the following falling edge.
