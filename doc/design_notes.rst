@@ -464,3 +464,37 @@ OTA's gain moved from 106.597 to 106.611 dB and the supply current from 133.85 t
 and on its extraction). signoff/ota.toml judges the OTA's gain on all four extractions. The
 cmfb costs little and showed its clock coupling on the extraction (above), so the
 column benches simulate its extraction.
+
+Switch outputs under reset
+--------------------------
+
+The reset test (tb/reset_tb.sv, Icarus) on the sequencer of commit 930ea7b counted
+50,216 unknown output samples. s1, s2, s3 and cmsel stayed X from rst_n low until
+the clock's first rising and falling edges, in each of the four cases of stopped
+clock level and read_req level. The switch flops had no reset, because a reset held
+by rst_n would also have kept them from following read_req under reset. The falling
+edge of rst_n now sets open_all, which forces every switch flop open until the first
+rising clock edge clears it, and the reset or read mode then closes its switches one
+clock later, as at any mode change. Opening at once is always safe, so break-before-
+make holds at reset entry too.
+
+The first version of this fix gave open_seen no reset. It passed the RTL reset test
+only because Icarus takes the else branch of `if (open_seen)` when open_seen is X.
+The flow's final netlist, simulated in Icarus with the kit's Verilog cell models and
+no timing (run directly, not kept), failed 8,739 checks of the logic bench and kept
+the switch outputs unknown past the first reset release: open_all and open_seen fed
+each other X. In silicon a state left from power-up with rst_n high could likewise
+have held every switch open. open_seen is now held low while rst_n is high, so it is
+known at every falling edge of rst_n, and open_all forces the switches only while
+rst_n is low. On the final netlist of commit 7cd435d the logic bench then passed,
+and the reset test found unknown switch outputs only in its first reset, where rst_n
+is low from time zero until its release. No edge occurs there, so the cell models
+cannot resolve the state, and in silicon it is random until the clock has run for
+two cycles under reset. The RTL resolves it, and so does every later falling edge of
+rst_n in both views.
+
+The d_cosim outputs are unchanged. A logic-only ngspice deck with the control
+sequence of the cal bench gave the same 13 output waveforms with the Verilator
+builds of 930ea7b and 7cd435d (run directly, not kept), and the cal bench at tt with
+the first version of the fix (signoff sim, 8 seeds, 21 CPU minutes) gave 11.552 us
+and at most 0.1421 mV in every run.

@@ -74,7 +74,8 @@ printed t_cal_us). The run of ce6f187, with the same decks, gave the same table.
 | offset_cal_stretch | cal.vos_abs_mv | 0.2638 mV, missed | at most 0.2 | ff_hot sample 2, 4 of 39 runs over |
 | offset_pre_sigma | cal.vos_pre_mv | 0.80 mV | reported | ff_cold (7 runs; each corner 0.79 to 0.80) |
 | offset_post_sigma | cal.vos_mv | 0.14 mV | reported | ff_cold (7 runs; the other corners 0.08 to 0.12) |
-| model_gain, logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | open in signoff/pending |
+| model_gain | | not built | | open in signoff/pending |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | see Logic below | | |
 
 The sigma rows are sample standard deviations over each corner's runs, computed
 from the run folders because signoff measured them nowhere in that run.
@@ -95,6 +96,37 @@ doc/plot_settle.py from the settle bench of the same run.
 The readout gain is 4.010 on the extracted core, against 3.9999 on the schematic
 in the first build. The difference came with the extraction and is within the
 limits; it has not been traced to particular capacitances yet.
+
+### Logic
+
+The logic rows come from `signoff sim signoff/reeva.toml logic reset flow --corner
+tt` on commit 7cd435d, one bench at a time on one core. None of them depends on an
+analog corner. The flow times both of the standard cells' corners with a 5 % derate
+on the parasitics that it extracts from its own routing.
+
+| row | figure | value | limit | CPU |
+|---|---|---|---|---|
+| logic_bench | logic.failures | 0 of 28,583 checks | at most 0 | 2 s |
+| logic_reset | reset.unknown_outputs | 0 | at most 0 | 5 s |
+| logic_setup | flow.setup_slack_ns | 78.79 ns | at least 0 | 69 s for the whole flow |
+| logic_hold | flow.hold_slack_ns | 0.124 ns | at least 0 | |
+| logic_route | flow.route_violations | 0 | at most 0 | |
+
+The logic bench (tb/logic_tb.sv) runs 792 calibrations around a behavioural column
+with a step of 420 uV, an integration gain of 340 and a latch offset of 37.4 mV,
+which is 110 uV at the input, so every code boundary falls on a whole microvolt. It
+runs each code centre, 0.4 and 0.9 of a step above it, and each boundary and 1 uV on
+either side, over the whole range and beyond both ends, once with the latch offset
+and once without. It also checks the 57 clocks from reset release to cal_done, the
+7.5 clocks of integration before each strobe, the read, sample and amplify modes
+under reset and after calibration, and that S2 never closes with S1 or S3, nor
+within half a clock of either opening, nor they within half a clock of S2 opening.
+The reset test (tb/reset_tb.sv) drives rst_n low from time zero with the clock
+stopped high or low and read_req high or low, again after a calibration, and with
+the clock running. The worst hold path runs between the two stages of the reset
+synchroniser at the fast corner. The planted fault
+tests/faults/half_step_dropped.patch gave 315 failures of the logic bench (signoff
+sim on a patched copy of 7cd435d).
 
 ### Mismatch run
 
@@ -162,6 +194,8 @@ those benches feed met.
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
 | `make layout` | DRC and LVS of the drawn cells (layout/ota.tcl, cmfb.tcl, bias.tcl, trim_dac.tcl) through `signoff run signoff/ota.toml --only drc,lvs`, then the DRC count and the LVS results |
 | `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota and the cmfb |
+| `make logic`, `make reset-test` | the logic bench and the reset test in Icarus; print `failures` and `unknown_outputs` |
+| `make flow` | the stock ORFS flow on the logic in build/flow at the kit's slow and fast corners (flow/run.sh, about one CPU minute); prints the worst setup and hold slack and the routing violations |
 | `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
@@ -173,8 +207,9 @@ and passives (ss at 3.0 V, ff at 3.6 V) and at TEMP, 27 C unless given.
 The project needs `signoff`, the sign-off command installed on the machine. Its
 last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means
 that every failing item is listed in signoff/pending. It also needs ngspice 45,
-xschem, Verilator, Magic, Netgen, KLayout's Python module, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 and pytest.
+xschem, Verilator, Icarus Verilog 13, Magic, Netgen, KLayout's Python module, the
+IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its
+Yosys and OpenROAD, Python 3 and pytest.
 `.ci/run` installs the system and Python packages and runs `make test` from a
 clean build.
 
@@ -203,7 +238,8 @@ a line step during an integration adds to the offset that the latch reads.
 | spice/ | the switched-capacitor stage and the column, hand-written |
 | rtl/ | sequencer and SAR, and its d_cosim wrapper |
 | layout/ | the drawn cells (ota, cmfb, bias, trim_dac) as Magic Tcl scripts with their shared drawing primitives (common/shapes.tcl), and the script that prints their DRC and LVS results |
-| tb/ | ngspice benches and the pixel model |
+| tb/ | ngspice benches and the pixel model, and the logic's Icarus benches |
+| flow/ | the logic's ORFS configuration, SDC and run script |
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
 | signoff/ | configurations (the column, and the drawn core with the cells of its gain deck), the locked limits and the open items |
