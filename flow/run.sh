@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock ORFS flow on rtl/reeva_ctrl.sv and prints its slack and routing figures.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
