@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists cosim gds typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args
+.PHONY: all netlists cosim gds typ cal corners mc test meas-test signoff layout pex model cal-yield clean check-args logic reset-test flow
 
 all: netlists cosim gds
 
@@ -57,6 +57,25 @@ $(COSIM): rtl/reeva_ctrl.sv rtl/reeva_ctrl_cosim.sv
 	@test -s build/cosim/reeva_ctrl_cosim.so || { echo "error: vlnggen built no library, see build/cosim/vlnggen.log"; exit 1; }
 	cp build/cosim/reeva_ctrl_cosim.so $@
 
+# LOGIC SIGN-OFF
+# The sequencer alone: its bench around a behavioural column and its reset test in
+# Icarus, and the stock ORFS flow at the kit's slow and fast corners.
+LOGIC_DIR ?= build/logic
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/logic_tb.vvp rtl/reeva_ctrl.sv tb/logic_tb.sv
+	vvp -n $(LOGIC_DIR)/logic_tb.vvp
+
+reset-test:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/reset_tb.vvp rtl/reeva_ctrl.sv tb/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset_tb.vvp
+
+flow:
+	flow/run.sh
+
 # SIMULATION
 # CORNER takes a corner or a process. A process runs at its corners' supply
 # (ss at 3.0 V, ff at 3.6 V, with their passives) and at TEMP, by default 27 C.
@@ -89,18 +108,22 @@ meas-test:
 
 signoff: all
 	signoff run signoff/ota.toml -j $(JOBS)
+	signoff run signoff/capbank.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: meas-test signoff
 
 # DRC and LVS of the drawn cells, then their extraction (capacitance only) and the
 # benches that use the ota, on the extraction. The extraction is flat, so meas/stab.py
-# breaks the boost loops at the cascode gates rather than at booster instances.
+# breaks the boost loops at the cascode gates rather than at booster instances. The
+# capacitor array has a configuration of its own.
 layout: netlists gds
-	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; exit $$rc
+	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; \
+	signoff run signoff/capbank.toml --only drc,lvs -j $(JOBS) || rc=1; python3 layout/report.py capbank; exit $$rc
 
 pex: check-args all
-	signoff extract signoff/ota.toml $(LAYOUTS)
+	signoff extract signoff/ota.toml $(filter-out capbank,$(LAYOUTS))
+	signoff extract signoff/capbank.toml capbank
 	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS)
 
 # MODEL
