@@ -518,3 +518,48 @@ sequence of the cal bench gave the same 13 output waveforms with the Verilator
 builds of 930ea7b and 7cd435d (run directly, not kept), and the cal bench at tt with
 the first version of the fix (signoff sim, 8 seeds, 21 CPU minutes) gave 11.552 us
 and at most 0.1421 mV in every run.
+
+Common mode in the model's gain
+-------------------------------
+
+The model's first gain, (Cs - C(inp,ref)) / (Cf - C(inp,outp)) with the loop-gain
+term, came to 3.99986 at tt where the transistors read 4.00327, an error of 0.085 %
+against the 0.05 % of the model_gain row (model bench at tt, schematic capacitor
+array). The loop gain could not explain it, since the OTA's chord gain of 111 dB
+makes that term 0.002 %. The cause is the extracted core's input nodes. Their wiring
+differs: inp has 10.8 fF to vssa and 7.2 fF to the tail, inn 13.5 fF and 3.7 fF.
+A pixel step alone moves the input common mode by 0.18 V, the tail follows it, and
+the two nodes take different charges from that move, which the feedback turns into
+a differential output of about 1.7 mV. The model now takes the whole 2x2
+capacitance of the rest of the input nodes from two probe runs (a current into inp,
+then into inn, with S3 closed and the lines still) and solves the charge balance
+with it, together with the OTA's output common-mode move between the two levels.
+The error is now 0.0017 to 0.0023 % at every corner. The array's extraction leaves
+its substrate as a node of its own (untied_substrate) that floats in every bench,
+which puts 2.03 fF from inp to ref and 0.36 fF from inp to outp. The model
+eliminates it as a floating node, as the benches simulate it.
+
+Operating points at the readout's levels
+----------------------------------------
+
+The model's chord gain needs the stage's DC operating points at the readout's two
+levels, outp and outn 0.5 V either side of vocm and the input common mode 0.09 and
+0.27 V below vcm_in. With the gain bench's 1 GOhm Cf bleed paths, gmin stepping and
+source stepping both failed at tt, as at the swing ends of the gain_swing bench at
+ss_cold, and a .dc sweep along the path failed at its first point, even from the
+balanced point, where an op with the same starting guess converged. Bleed paths written as B sources failed even at the balanced
+point. The level points now use E and V sources and 1 MOhm Cf bleed paths. No
+current flows through them at DC but the inputs' leakage, so the point is the same,
+and both levels converge by dynamic gmin stepping at all five corners (model bench,
+commit 8510c85). The 1 GOhm CMFB bleed paths stay as they are, because the
+transient readout has the same ones.
+
+Trim slots in the model bench
+-----------------------------
+
+The model's trim table first came from a read-mode transient with 50 ns a code.
+After the word 31 to 32, where every bit switches, the output was still 5 uV from
+its settled value at the end of the slot, and the half step read 209 uV against
+205 uV settled. Bit changes ring for about 100 ns in read mode (the trim bench's
+200 ns slots show the same). The slots are now 100 ns, which leaves every code
+within 0.3 uV of the trim bench's reading at tt.

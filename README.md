@@ -33,7 +33,8 @@ every bench simulates the extractions of the ota and the cmfb (capacitance only,
 bias and trim DAC in the column benches"), the other cells from their schematics,
 and the logic built from rtl/reeva_ctrl.sv by Verilator where the bench runs it.
 signoff words such a row "met on the schematic", because some cells of each bench
-have no layout. No figure comes from the model, which does not exist yet. Worst is
+have no layout. No figure of that run comes from the model, which did not exist yet
+(its own runs are under Model below). Worst is
 over every corner that the row names, and over the mismatch samples of a corner
 where the row has samples.
 
@@ -74,7 +75,7 @@ printed t_cal_us). The run of ce6f187, with the same decks, gave the same table.
 | offset_cal_stretch | cal.vos_abs_mv | 0.2638 mV, missed | at most 0.2 | ff_hot sample 2, 4 of 39 runs over |
 | offset_pre_sigma | cal.vos_pre_mv | 0.80 mV | reported | ff_cold (7 runs; each corner 0.79 to 0.80) |
 | offset_post_sigma | cal.vos_mv | 0.14 mV | reported | ff_cold (7 runs; the other corners 0.08 to 0.12) |
-| model_gain | | not built | | open in signoff/pending |
+| model_gain | model.gain_err_pct | 0.0023 % | at most 0.05 | ss_hot; not in that run, see Model below |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | see Logic below | | |
 
 The sigma rows are sample standard deviations over each corner's runs, computed
@@ -170,6 +171,74 @@ in magnitude (sample 15), with a mean of -0.042 mV and a sigma of 0.101 mV, and
 none was over the stretch. The pre-trim offset had a sigma of 1.09 mV, and every
 calibration was done 11.552 us after reset release.
 
+### Model
+
+model/reeva.py is a NumPy model of the stage and its calibration, and model/bench.py
+is its bench (`model` in signoff/reeva.toml). The bench simulates the stage at the
+corner through signoff's header and cells, reads the capacitors of capbank and the
+core from the cells' netlist, and compares the model's closed-loop gain with the
+transistors'.
+
+- Gain. The charge balance at inp and inn is solved with the capacitance matrix of
+  pix, ref, inp, inn, outp, outn and ground from the netlist (kit capacitors valued
+  by a probe of one unit at the corner, floating nodes eliminated), and the 2x2
+  capacitance of the rest of the input nodes (OTA, switches, wiring) from a probe
+  run with S3 closed. The OTA enters through its chord gain between the readout's
+  two levels, from DC operating points of the stage at those levels, and through
+  the output common mode's share of that move.
+- Transistors. One amplify phase of the stage (reference step, then pixel step)
+  whose gain is the difference of the two settled outputs, each read 2.05 us after
+  its step, over the pixel line's settled step.
+- Calibration. The trim at all 64 codes and the half step come from a read-mode
+  transient of the stage, 100 ns a code. Each decision integrates for eight clocks
+  with the gain gm1 N Tclk / Cout, limited by A0, with gm1/Cout from the OTA's
+  gain at 100 kHz. The decision noise is the corner's .noise density averaged over
+  the integration. The search follows rtl/reeva_ctrl.sv step for step, half step
+  included.
+
+The gain row at each corner, from `signoff sim signoff/reeva.toml model --corner
+CORNER -j 1` on commit 8510c85 (capbank and ota extracted, capacitance only),
+2026-12-25:
+
+| corner | gain error | model | transistors | first order | A chord | integration gain | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0017 % | 4.003166 | 4.003097 | 3.999851 | 111.3 dB | 376 | 39.0 s |
+| ss_cold | 0.0017 % | 4.002926 | 4.002858 | 3.999853 | 110.5 dB | 396 | 38.8 s |
+| ss_hot | 0.0023 % | 4.002837 | 4.002745 | 3.999822 | 107.3 dB | 326 | 37.1 s |
+| ff_cold | 0.0019 % | 4.003489 | 4.003411 | 3.999830 | 110.2 dB | 423 | 40.8 s |
+| ff_hot | 0.0019 % | 4.003390 | 4.003313 | 3.999819 | 108.9 dB | 346 | 38.6 s |
+
+The first-order column is (Cs - C(inp,ref)) / (Cf - C(inp,outp)) with the loop-gain
+term and no common-mode term. It misses the transistors by 0.08 %, because the
+extracted core's input nodes are unequal (design notes, "Common mode in the model's
+gain"). The CPU column is user time of one run, one ngspice thread.
+
+The modelled calibrations, from `make cal-yield CORNER=<corner>` (seed 1, 2000
+calibrations each) on the same commit, 2026-12-25:
+
+| corner | within 0.5 mV | worst | sigma | trim step | decision noise |
+|---|---|---|---|---|---|
+| tt | 100 % | 0.2807 mV | 0.1227 mV | 0.4097 mV | 8.06 uV |
+| ss_cold | 100 % | 0.2865 mV | 0.1305 mV | 0.4378 mV | 7.43 uV |
+| ss_hot | 100 % | 0.3167 mV | 0.1327 mV | 0.4451 mV | 9.33 uV |
+| ff_cold | 100 % | 0.2469 mV | 0.1106 mV | 0.3767 mV | 7.07 uV |
+| ff_hot | 100 % | 0.2744 mV | 0.1142 mV | 0.3816 mV | 9.03 uV |
+
+Each calibration draws the OTA's offset (1.1 mV, from the pre-trim reads of the
+mismatch run above), every trim unit (0.4 %, the kit's HV PMOS mismatch at 1/20 um
+and 0.5 V overdrive), the latch offset (10 mV, twice the input pair's 5.2 mV from
+the kit's HV NMOS mismatch, since its other pairs are not simulated) and the
+decision noise of each decision. The worst is about half a step plus the DAC's
+error, near the 0.2638 mV worst of the transistors' 39 calibrations in the CI run
+above. doc/cal_yield.png shows the five
+histograms and doc/cal_search.png the first modelled search at tt, both drawn by
+doc/plot_yield.py from the make cal-yield runs.
+
+The planted fault tests/faults/stage_wire_load_on_outn.patch ties the 5 fF wire
+load of inp to outn. On a patched copy of the same commit the transistors' gain fell
+to 3.963408 at tt while the model's stayed at 4.003062, and model_gain missed with
+1.0005 % (signoff sim at tt, 37.6 CPU seconds).
+
 ### CPU
 
 The CI run of c96dba7 above took 25.9 minutes on 8 cores, and `make test` took
@@ -218,7 +287,8 @@ those benches feed met.
 | `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota, the cmfb and the capacitor array |
 | `make logic`, `make reset-test` | the logic bench and the reset test in Icarus; print `failures` and `unknown_outputs` |
 | `make flow` | the stock ORFS flow on the logic in build/flow at the kit's slow and fast corners (flow/run.sh, about one CPU minute); prints the worst setup and hold slack and the routing violations |
-| `make model`, `make cal-yield` | not built yet; each exits with an error saying so |
+| `make model CORNER=ss_hot` | the model bench at CORNER (TEMP as for make cal), then the model's figures beside the transistors' |
+| `make cal-yield CORNER=tt SEED=1` | the same bench, then the 2000 modelled calibrations drawn from SEED: share within 0.5 mV, worst, sigma |
 
 Corners are tt, ss_cold, ss_hot, ff_cold and ff_hot (3.0 to 3.6 V, -20 to 85 C).
 CORNER also takes a process (tt, ss or ff), which runs at that process's supply
@@ -261,6 +331,7 @@ a line step during an integration adds to the offset that the latch reads.
 | rtl/ | sequencer and SAR, and its d_cosim wrapper |
 | layout/ | the drawn cells (ota, cmfb, bias, trim_dac, capbank) as Magic Tcl scripts with their shared drawing primitives (common/shapes.tcl), and the script that prints their DRC and LVS results |
 | tb/ | ngspice benches and the pixel model, and the logic's Icarus benches |
+| model/ | the Python model of the stage and its calibration (reeva.py), its bench (bench.py) and the report that make model and make cal-yield print |
 | flow/ | the logic's ORFS configuration, SDC and run script |
 | meas/ | measurement scripts read by the benches |
 | tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
