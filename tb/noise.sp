@@ -68,6 +68,11 @@ Efn fn xcol.inn xcol.vocm xcol.vcm_in 1
 Rfn outp fn 1e9 noisy=0
 
 * STARTING GUESS
+* UNIT PROBE
+* One cap_cmim unit of the array's size, both plates grounded, gives the kit's Cu at
+* this corner. The array itself is extracted, so its units carry no fixed names.
+XCunit 0 0 cap_cmim w=12.85u l=12.85u
+
 .include opguess.sp
 
 .control
@@ -95,10 +100,10 @@ let vn_ota = onoise_total/$gain
 let vn_flicker = sqrt($s_low*10e3*ln(10e3))
 
 * SAMPLING CAPACITORS
-* Cs from the kit's cap_cmim instances of this corner, four units a side.
-let cs_p = @c.xcol.xstage.xcsp1.c1[capacitance] + @c.xcol.xstage.xcsp2.c1[capacitance] + @c.xcol.xstage.xcsp3.c1[capacitance] + @c.xcol.xstage.xcsp4.c1[capacitance]
-let cs_n = @c.xcol.xstage.xcsn1.c1[capacitance] + @c.xcol.xstage.xcsn2.c1[capacitance] + @c.xcol.xstage.xcsn3.c1[capacitance] + @c.xcol.xstage.xcsn4.c1[capacitance]
-let cf_p = @c.xcol.xstage.xcfp.c1[capacitance]
+* Cs is four units a side.
+let cs_p = 4*@c.xcunit.c1[capacitance]
+let cs_n = 4*@c.xcunit.c1[capacitance]
+let cf_p = @c.xcunit.c1[capacitance]
 set cs_p = "$&cs_p"
 set cs_n = "$&cs_n"
 
