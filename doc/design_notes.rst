@@ -483,7 +483,12 @@ run under the dummy rows, more than 8 um from every TopVia2. The extraction now
 reads 1.3 aF from inp to ref and from inn to pix and none from inp to outp or inn
 to outn, and each side's Cs/Cf is within 1.2e-4 % of 4 at every corner (signoff run
 signoff/capbank.toml). The same extraction puts 18.9 fF from each input to the
-substrate through the sheet, which lands on ground like vssa.
+substrate through the sheet. The first drawn array had no substrate tie of its own,
+so its extraction left the substrate as a floating node (untied_substrate) in every
+bench, which coupled inp to ref by 2.03 fF and inp to outp by 0.36 fF in series
+through it. A p+ ring inside the sheet's edge, taken up to the sheet at each corner,
+now ties it to vssa, and the extraction has no floating node left (DRC clean, LVS
+match, the ratio row within 1.2e-4 % at every corner).
 
 Switch outputs under reset
 --------------------------
@@ -534,10 +539,9 @@ a differential output of about 1.7 mV. The model now takes the whole 2x2
 capacitance of the rest of the input nodes from two probe runs (a current into inp,
 then into inn, with S3 closed and the lines still) and solves the charge balance
 with it, together with the OTA's output common-mode move between the two levels.
-The error is now 0.0017 to 0.0023 % at every corner. The array's extraction leaves
-its substrate as a node of its own (untied_substrate) that floats in every bench,
-which puts 2.03 fF from inp to ref and 0.36 fF from inp to outp. The model
-eliminates it as a floating node, as the benches simulate it.
+The error was then 0.0017 to 0.0023 % at every corner, on the first drawn array,
+whose substrate floated. The reader eliminates any floating node of the array, as
+the benches simulate it; with the array's substrate tie there is none left.
 
 Operating points at the readout's levels
 ----------------------------------------

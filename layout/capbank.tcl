@@ -226,6 +226,22 @@ namespace eval capbank {
     }
     set S 1
     label_on vssa m5 0 [+ $yRing 1.5]
+
+    # SUBSTRATE TIE
+    # The array has no device of its own that ties the substrate, and extraction
+    # couples the plates and buses to it, so a p+ ring inside the sheet's edge takes it
+    # to vssa, up to the sheet at each corner.
+    set xS [- $xEdge 1.2] ; set yS [- $yEdge 1.2]
+    ring p -$xS -$yS $xS $yS
+    foreach x [list $xS -$xS] {
+        foreach y [list $yS -$yS] {
+            stack13 $x $y
+            rect m3 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
+            via 3 $x $y
+            rect m4 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
+            via 4 $x $y
+        }
+    }
 }
 
 select top cell
