@@ -388,9 +388,23 @@ of ss_cold run directly in ngspice:
 - itl1 and itl6 at 1000, set in the control section: the balanced point then
   failed too.
 
-The swing ends are now a bench of their own (gain_swing), so that the balanced
+The swing ends became a bench of their own (gain_swing), so that the balanced
 gain and the low end stay measured at ss_cold, and the two swing rows at ss_cold
-stand in signoff/pending.
+stood in signoff/pending. With the drawn capacitor array the same operating point
+failed at tt as well (CI run of d547b91).
+
+The model bench then showed that 1 MOhm Cf paths find the swing points at every
+corner where 1 GOhm paths do not ("Operating points at the readout's levels"
+below). Since no current flows in them at the operating point, the point does not
+depend on their resistance, but at 1 Hz 1 MOhm would load the outputs and the gain
+would read low. The swing bench therefore sets its Cf paths to 1 MOhm in series with
+1 TH, a short at DC and 6 TOhm at 1 Hz. Both swing ends now converge at every corner
+in about 19 CPU seconds a run, against over three minutes for the failed fallback,
+and read 103.5 dB at worst (ss_hot and ff_hot) and 109.2 dB at tt (signoff sim of
+gain_swing at each corner). These figures are higher than the balanced gain of the
+gain bench (106.6 dB at tt), whose 1 GOhm paths still load the outputs at 1 Hz, so
+the balanced figure is the conservative one. The gain bench keeps its paths
+unchanged, with a 1 pH inductor in each that has no effect.
 
 Bias cell layout
 ----------------

@@ -27,8 +27,8 @@ added findings 9 to 25 (below).
        during the integrations, so the search ends on the nearest code. A fixed
        unit on xr makes code 0 an exact zero. The search still takes 57 clocks.
      - ``cal`` bench at every corner with 8 seeds (``cal.vos_abs_mv``); the
-       0.9-step case of the logic bench is not built yet and is listed in
-       signoff/pending.
+       0.9-step case of the logic bench, which must end on the nearer code, and
+       the model's SAR test of the same case (tests/test_model.py).
    * - 2
      - Small-signal benches at every corner. A cmfb voltage copied from a
        transient cannot hold the output common mode (sensitivity near 10^4), and
@@ -65,7 +65,8 @@ added findings 9 to 25 (below).
        had no value.
      - medium
      - read_req is honoured with rst_n low, at code 0.
-     - ``cal`` bench (pre-trim read); the reset test is not built yet
+     - ``cal`` bench (pre-trim read); the reset test and the logic bench read
+       under reset at code 0
    * - 6
      - Full-scale readout at ss_cold. The input common mode falls 0.29 V with
        the lines, which took M1 or M0 out of saturation (gain near 72 dB).
@@ -98,8 +99,7 @@ Second round
 
 A later review read the specification and the changed plan (the drawn core, the
 capacitor array, the model, the logic sign-off and the CPU budget) and worked
-cases through it. Findings 9, 10, 13 and 23 concern parts that come later (the
-model and the logic's own benches); their rows say so.
+cases through it.
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +119,23 @@ model and the logic's own benches); their rows say so.
        capacitance matrix, and vssa shields separate the inp and inn routes.
      - The drawn array's shields are built: its extraction holds 1.3 aF from
        inp to ref and from inn to pix and none from inp to outp or inn to outn
-       (signoff run signoff/capbank.toml on ec07458). The model is not built yet
-       and is listed in signoff/pending (``model``, ``reeva:spec:model_gain``).
+       (signoff run signoff/capbank.toml on ec07458). The model bench
+       (``model.gain_err_pct``, row ``model_gain``) at every corner on the
+       extracted array and core, in the CI run of d547b91. tests/test_model.py
+       reads a synthetic extracted netlist with known cross terms written in both
+       node orders, and checks the gain equation tightly enough to catch a factor
+       of 2 or swapped capacitors.
    * - 10
      - The model took A0 at the balanced point, while the readout puts each
        output at vocm ± 0.5 V with the input common mode 0.29 V low.
      - high
      - The model uses the chord gain over the readout's levels from a .dc
        transfer, and the gain bench gets own rows at the swing ends.
-     - The gain bench's own rows (below, finding 22) are built. The model's
-       part is not built yet and is listed in signoff/pending.
+     - The model takes its chord gain from operating points of the stage at the
+       readout's two levels, and the transistors' gain as the difference of two
+       settled levels in one amplify phase, each read 2.05 us after its step
+       (model bench at every corner, CI run of d547b91). The gain bench's own
+       rows (below, finding 22) cover the swing ends.
    * - 11
      - CI took 392 CPU minutes on the first build, 196 minutes on a 2-core
        machine against CI's 120.
@@ -158,7 +165,9 @@ model and the logic's own benches); their rows say so.
      - medium
      - The logic bench expects round(x + latch offset / integration gain) and
        also runs with the latch offset at zero.
-     - Not built yet: the logic's own bench comes later (signoff/pending).
+     - Logic bench tb/logic_tb.sv (``logic.failures``, row ``logic_bench``),
+       which runs every code boundary and the 0.9-step case with the latch offset
+       and without it (CI run of d547b91).
    * - 14
      - ABBA for the PMOS cascode halves maps A onto A under the core's mirror,
        so yl runs about twice as long as yr.
@@ -254,8 +263,12 @@ verification, not of the circuit.
        from rst_n low until clock edges arrive.
      - high
      - Every output known from rst_n low before any clock edge.
-     - Not built yet: the logic's reset test and own bench come later
-       (signoff/pending).
+     - Reset test tb/reset_tb.sv (``reset.unknown_outputs``, row
+       ``logic_reset``) with the clock stopped high and low and read_req high and
+       low, and the logic bench's read modes under reset (CI run of d547b91). The
+       falling edge of rst_n opens every switch at once; a power-up with rst_n low
+       from time zero is resolved only in the RTL (design notes, "Switch outputs
+       under reset").
    * - 24
      - The leaf schematics were typed out by scripts that are not in the
        project.

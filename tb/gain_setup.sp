@@ -51,13 +51,18 @@ Ebn bn xcol.cmfb xcol.vocm xcol.vbcm 1
 Rbn outn bn 1e9 noisy=0
 * dcm lowers the input common mode by as much, and swing moves outp up and outn
 * down by as much.
-.param dcm = 0 swing = 0
+* rcf and lcf set the Cf paths: the swing ends need 1 MOhm to find their operating
+* point, behind 1 TH, which is a short at DC and 6 TOhm at 1 Hz, so that the .ac
+* there still sees the outputs unloaded.
+.param dcm = 0 swing = 0 rcf = 1e9 lcf = 1e-12
 Efp fp fq xcol.vocm xcol.vcm_in 1
 Vfq fq xcol.inp {dcm - swing}
-Rfp outn fp 1e9 noisy=0
+Rfp outn fpl {rcf} noisy=0
+Lfp fpl fp {lcf}
 Efn fn fr xcol.vocm xcol.vcm_in 1
 Vfr fr xcol.inn {dcm + swing}
-Rfn outp fn 1e9 noisy=0
+Rfn outp fnl {rcf} noisy=0
+Lfn fnl fn {lcf}
 
 * STARTING GUESS
 .include opguess.sp

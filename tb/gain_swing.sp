@@ -6,6 +6,8 @@ Reeva OTA gain at the output swing ends in the amplify configuration
 set num_threads=1
 * The output swing ends at the balanced input common mode: outp at vocm + 0.5 V
 * and outn at vocm - 0.5 V, then the reverse.
+alterparam rcf = 1e6
+alterparam lcf = 1e12
 alterparam swing = 0.5
 reset
 op
