@@ -225,8 +225,13 @@ first returns NaN is not found. Tolerances only move the failures about:
   (3.105 us), so the decks keep reltol 5e-4 without it.
 
 The failure rate is about one run in thirty at every setting that fits the CPU
-budget. A lost run leaves its row unmeasured, so offset_cal and cal_time stand in
-signoff/pending with the figures of the other 39 runs.
+budget. A lost run leaves its row unmeasured. With the decks of the CI runs of
+ce6f187 and c96dba7, offset_cal and cal_time stood in signoff/pending. Any change
+to the column moves the stop to another seed or removes it, and the decks of the
+drawn capacitor array ran through in all 40 calibrations and both line-step runs
+of the CI run of d547b91, so the rows are no longer listed. The cause is still not
+found, and a change to the column can bring a lost run back, which CI then reports
+as a failure of the row.
 
 Read length of the calibration decks
 ------------------------------------
