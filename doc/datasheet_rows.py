@@ -66,11 +66,17 @@ def worst(row, found):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: datasheet_rows.py SIGNOFF_RUN_FOLDER  (build/signoff of a whole run)")
-    values = read_values(sys.argv[1])
-    print(".. list-table::\n   :header-rows: 1\n   :widths: 18 14 12 12 12 14 18\n")
-    print("   * - row\n     - limit\n     - tt\n     - worst\n     - margin\n     - where\n     - source")
+    arguments = [a for a in sys.argv[1:] if a != "--markdown"]
+    markdown = "--markdown" in sys.argv
+    if len(arguments) != 1:
+        sys.exit("usage: datasheet_rows.py [--markdown] SIGNOFF_RUN_FOLDER  (build/signoff of a whole run)")
+    values = read_values(arguments[0])
+    header = ["row", "limit", "tt", "worst", "margin", "where", "source"]
+    if markdown:
+        print("| " + " | ".join(header) + " |\n|" + "---|" * len(header))
+    else:
+        print(".. list-table::\n   :header-rows: 1\n   :widths: 18 14 12 12 12 14 18\n")
+        print("   * - " + "\n     - ".join(header))
     for name in CONFIGS:
         for row in specs(name):
             if "statistic" in row:
@@ -82,14 +88,18 @@ def main():
             if not found:
                 cells = [label, limit_text(row), "", "not measured", "", "", ""]
             else:
-                typical = [value for where, value in found if where.startswith("tt")]
+                typical = [item for item in found if item[0].split()[0] == "tt"]
                 where, value, gap = worst(row, found)
+                typical = [worst(row, typical)[1]] if typical else []
                 cells = [label, f"{limit_text(row)} {unit}".strip(),
-                         f"{typical[0]:.5g}" if len(typical) == 1 else "",
+                         f"{typical[0]:.5g}" if typical else "",
                          f"{value:.5g} {unit}".strip(),
                          f"{gap:.3g} {unit}".strip() if ("min" in row or "max" in row) else "",
                          where, SOURCES.get(bench, COLUMN)]
-            print("   * - " + "\n     - ".join(cell if cell else "" for cell in cells))
+            if markdown:
+                print("| " + " | ".join(cells) + " |")
+            else:
+                print("   * - " + "\n     - ".join(cells))
 
 
 if __name__ == "__main__":

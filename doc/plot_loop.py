@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 from stab import loop_gain, phase_margin  # noqa: E402
 
-LOOPS = (("main", "gain-of-4 loop"), ("cm", "common-mode loop"), ("gnl", "boost loop gnl"))
+LOOPS = (("main", "gain-of-4 loop"), ("cm", "common-mode loop"), ("gnl", "boost loop gnl"),
+         ("gnr", "boost loop gnr"), ("gpl", "boost loop gpl"), ("gpr", "boost loop gpr"))
 
 
 def unwrapped_phase(gains):

@@ -1,0 +1,590 @@
+Reeva column amplifier
+======================
+
+Reeva reads one column of a CMOS image sensor on IHP SG13G2 with sg13_hv devices
+at 3.3 V. The pixel and reference lines drive a fully differential
+switched-capacitor stage with a gain of 4 (Cs = 4 Cu and Cf = Cu per side,
+Cu = 250 fF), built around a gain-boosted telescopic cascode OTA. At start-up the
+column calibrates its own offset. With its inputs shorted to common mode the OTA
+integrates its offset open loop for eight clocks, a StrongARM latch reads the sign,
+and a 6-bit successive-approximation search sets a current-trim DAC at the cascode
+source nodes. The search logic runs at 1.2 V and reaches the switches through
+level shifters. Calibration ends 57 clocks after reset release, 11.4 us at 5 MHz.
+
+Every figure here names the run that made it and says whether it comes from the
+transistors, the model or a drawn layout. "Transistors, core extracted" means
+that the OTA core, the CMFB and the capacitor array ran as extracted layouts
+(capacitance only) and the other cells from their schematics, with the logic
+built from rtl/reeva_ctrl.sv by Verilator where the bench runs it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - port
+     - level
+     - function
+   * - pix, ref
+     - analog, 3.3 V domain
+     - pixel and reference column lines, driven by source followers
+   * - outp, outn
+     - analog
+     - differential output, 2 Vpp full scale, for 2 pF per side
+   * - iref
+     - 10 uA into the column
+     - bias reference
+   * - clk
+     - 1.2 V, 5 MHz
+     - column and logic clock
+   * - rst_n
+     - 1.2 V
+     - low: reset and sample; calibration starts at its release
+   * - col_rst
+     - 1.2 V
+     - high: reset and sample; low: amplify
+   * - read_req
+     - 1.2 V
+     - unity-feedback read of the offset, under reset (code 0) and after
+       calibration (final code)
+   * - cal_done
+     - 1.2 V
+     - high once the trim code is final
+   * - vdda, vddd, vssa
+     - 3.3 V, 1.2 V, ground
+     - analog supply, logic supply, ground
+
+The pixel and reference lines must stay static from the release of rst_n until
+cal_done rises, because a line step during an integration adds to the offset that
+the latch reads.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - condition
+     - minimum
+     - maximum
+     - corners
+   * - vdda
+     - 3.0 V
+     - 3.6 V
+     - ss at 3.0 V, tt at 3.3 V, ff at 3.6 V
+   * - vddd
+     - 1.08 V
+     - 1.32 V
+     - with vdda, 0.9 to 1.1 times 1.2 V
+   * - temperature
+     - -20 C
+     - 85 C
+     - cold -20 C, hot 85 C, tt at 27 C
+   * - load per side
+     - 2 pF
+     - 2 pF
+     -
+   * - clock
+     - 5 MHz
+     - 5 MHz
+     -
+
+The five corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. The slow corners take
+the kit's worst-case resistors and capacitors, the fast ones its best case.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 13 20
+
+   * - mode
+     - S1
+     - S3
+     - S2
+     - CMFB target
+     - CMFB phases
+   * - reset and sample (col_rst high or rst_n low)
+     - closed
+     - closed
+     - open
+     - vocm
+     - every clock
+   * - amplify (col_rst low)
+     - open
+     - open
+     - open
+     - vocm
+     - held
+   * - calibration, short
+     - closed
+     - closed
+     - open
+     - vocm
+     - every clock
+   * - calibration, integrate
+     - closed
+     - open
+     - open
+     - vocm
+     - held
+   * - read (read_req high)
+     - open
+     - open
+     - closed
+     - vcm_in
+     - every clock
+
+S1 ties the inputs to vcm_in, S3 shorts outp to outn, and S2 shorts Cf, which puts
+the OTA in unity feedback. A read takes ten clocks for the common mode to move to
+vcm_in, and eight clocks of reset must follow it before a readout.
+
+Characteristics
+---------------
+
+The table holds every row of the specification and the project's own rows, from
+`.ci/run` on a clean clone of commit 72b141c, 2026-12-25, in which signoff/reeva.toml,
+signoff/ota.toml and signoff/capbank.toml all ended SIGNOFF PASS. It was printed
+by doc/datasheet_rows.py from that run's folders. The tt column gives the typical
+corner (for rows with mismatch samples, the worst tt sample), the worst column the
+value nearest the limit over the row's corners and samples, and the margin its
+distance to the limit. A negative margin marks a missed stretch row, which gates
+nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 12 12 14 18
+
+   * - row
+     - limit
+     - tt
+     - worst
+     - margin
+     - where
+     - source
+   * - offset_cal
+     - at most 0.5 mV
+     - 0.1423
+     - 0.2503 mV
+     - 0.25 mV
+     - ss_cold sample 5
+     - transistors, core extracted
+   * - cal_time
+     - at most 12 us
+     - 11.552
+     - 11.552 us
+     - 0.448 us
+     - ss_cold sample 5
+     - transistors, core extracted
+   * - trim_range
+     - at least 10 mV
+     - 12.701
+     - 11.677 mV
+     - 1.68 mV
+     - ff_cold
+     - transistors, core extracted
+   * - trim_step
+     - at most 0.6 mV
+     - 0.4112
+     - 0.4467 mV
+     - 0.153 mV
+     - ss_hot
+     - transistors, core extracted
+   * - gain_dc
+     - at least 80 dB
+     - 106.61
+     - 103.21 dB
+     - 23.2 dB
+     - ss_hot
+     - transistors, core extracted
+   * - pm_loop
+     - at least 60 deg
+     - 100.25
+     - 98.82 deg
+     - 38.8 deg
+     - ff_hot
+     - transistors, core extracted
+   * - doublet
+     - at most 0.01 %
+     - 8.731e-05
+     - 0.0001138 %
+     - 0.00989 %
+     - ff_hot
+     - transistors, core extracted
+   * - settle
+     - at most 500 ns
+     - 327.4
+     - 376.75 ns
+     - 123 ns
+     - ss_hot
+     - transistors, core extracted
+   * - noise
+     - at most 250 uV rms
+     - 125.26
+     - 144.57 uV rms
+     - 105 uV rms
+     - ff_hot
+     - transistors, core extracted
+   * - power
+     - at most 0.7 mW
+     - 0.44362
+     - 0.44362 mW
+     - 0.256 mW
+     - tt
+     - transistors, core extracted
+   * - gain_dc_stretch (stretch)
+     - at least 95 dB
+     - 106.61
+     - 103.21 dB
+     - 8.21 dB
+     - ss_hot
+     - transistors, core extracted
+   * - offset_cal_stretch (stretch)
+     - at most 0.2 mV
+     - 0.1423
+     - 0.2503 mV
+     - -0.0503 mV
+     - ss_cold sample 5
+     - transistors, core extracted
+   * - func_typ
+     - at least 3.96, at most 4.04
+     - 4.0097
+     - 4.0097
+     - 0.0303
+     - tt
+     - transistors, core extracted
+   * - func_corners
+     - at least 3.96, at most 4.04
+     - 4.0097
+     - 4.0107
+     - 0.0293
+     - ff_cold
+     - transistors, core extracted
+   * - cm_loop
+     - at least 45 deg
+     - 87.74
+     - 87.21 deg
+     - 42.2 deg
+     - ss_cold
+     - transistors, core extracted
+   * - boost_loops
+     - at least 45 deg
+     - 62.14
+     - 58.88 deg
+     - 13.9 deg
+     - ff_cold
+     - transistors, core extracted
+   * - startup
+     - at most 10 us
+     - 6.712
+     - 7.914 us
+     - 2.09 us
+     - ss_cold
+     - transistors, core extracted
+   * - model_gain
+     - at most 0.05 %
+     - 0.0013928
+     - 0.0020077 %
+     - 0.048 %
+     - ss_hot
+     - model against the extracted transistors
+   * - logic_bench
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_reset
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_setup
+     - at least 0 ns
+     - 78.792
+     - 78.792 ns
+     - 78.8 ns
+     - tt
+     - routed logic, stock flow
+   * - logic_hold
+     - at least 0 ns
+     - 0.1238
+     - 0.1238 ns
+     - 0.124 ns
+     - tt
+     - routed logic, stock flow
+   * - logic_route
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - tt
+     - routed logic, stock flow
+   * - offset_cal_line_steps
+     - at most 0.5 mV
+     - 0.1423
+     - 0.1423 mV
+     - 0.358 mV
+     - tt sample 1
+     - transistors, core extracted
+   * - gain_dc_low_cm
+     - at least 80 dB
+     - 107.48
+     - 104.81 dB
+     - 24.8 dB
+     - ss_hot
+     - transistors, core extracted
+   * - gain_dc_swing_high
+     - at least 80 dB
+     - 109.2
+     - 103.5 dB
+     - 23.5 dB
+     - ff_hot
+     - transistors, core extracted
+   * - gain_dc_swing_low
+     - at least 80 dB
+     - 109.2
+     - 103.5 dB
+     - 23.5 dB
+     - ff_hot
+     - transistors, core extracted
+   * - trim_step_mismatch
+     - at most 0.6 mV
+     - 
+     - 0.4462 mV
+     - 0.154 mV
+     - ss_hot sample 2
+     - transistors, core extracted
+   * - trim_range_mismatch
+     - at least 10 mV
+     - 
+     - 11.299 mV
+     - 1.3 mV
+     - ff_cold sample 1
+     - transistors, core extracted
+   * - latchup_tie
+     - at most 20 um
+     - 16.071
+     - 16.071 um
+     - 3.93 um
+     - tt
+     - drawn layouts
+   * - wide_metal_space
+     - at least 0 um
+     - 0.06
+     - 0.06 um
+     - 0.06 um
+     - tt
+     - drawn layouts
+   * - ota_gain_dc
+     - at least 80 dB
+     - 106.61
+     - 103.23 dB
+     - 23.2 dB
+     - ss_hot
+     - transistors, all four cells extracted
+   * - capbank_ratio
+     - at most 0.1 %
+     - 0.00010771
+     - 0.00011954 %
+     - 0.0999 %
+     - ff_cold
+     - extracted array
+
+Notes on the table:
+
+- offset_cal and cal_time run 8 mismatch seeds at each corner. offset_cal_line_steps
+  adds a 0.5 V pixel-line and a 0.25 V reference-line step during the search.
+- The pre-trim offset sigma was 0.785 to 0.796 mV and the post-trim sigma 0.081 to
+  0.110 mV at the five corners (8 samples each, reported only).
+- noise is an estimate from .noise plus kT/C, referred to the input, 1 kHz to 1 GHz.
+- gain_dc reads the OTA at the balanced point with its outputs loaded by the bench's
+  1 GOhm bleed paths, so it is lower than the unloaded figures at the swing ends.
+- model_gain compares the model's closed-loop gain with the transistors' in the same
+  bench and corner.
+
+
+Calibration yield
+-----------------
+
+The calibration yield comes from the model (model/reeva.py), which takes its trim
+table, integration gain, A0 and noise density from the transistor runs of the model
+bench at each corner. Each corner ran 2000 calibrations with seed 1 (`make
+cal-yield CORNER=<corner>` on a fresh clone of 72b141c). Each calibration draws the
+OTA offset (sigma 1.1 mV), every trim unit (0.4 %), the latch offset (10 mV) and the
+decision noise of each decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - within 0.5 mV
+     - worst
+     - sigma
+     - trim step
+   * - tt
+     - 100 %
+     - 0.2807 mV
+     - 0.1227 mV
+     - 0.4097 mV
+   * - ss_cold
+     - 100 %
+     - 0.2865 mV
+     - 0.1305 mV
+     - 0.4378 mV
+   * - ss_hot
+     - 100 %
+     - 0.3167 mV
+     - 0.1328 mV
+     - 0.4451 mV
+   * - ff_cold
+     - 100 %
+     - 0.2469 mV
+     - 0.1106 mV
+     - 0.3767 mV
+   * - ff_hot
+     - 100 %
+     - 0.2744 mV
+     - 0.1142 mV
+     - 0.3816 mV
+
+The transistors' 40 calibrations of the same CI run stayed within 0.2503 mV, inside
+the model's spread.
+
+Logic
+-----
+
+The sequencer and SAR (rtl/reeva_ctrl.sv) were judged in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - check
+     - result
+     - limit
+   * - logic bench in Icarus, 792 calibrations around a behavioural column
+     - 0 failures of 28,583 checks
+     - 0
+   * - reset test in Icarus, clock stopped high and low, read_req high and low
+     - 0 unknown outputs
+     - 0
+   * - stock ORFS flow, slow and fast corners, 5 % derate, setup slack at 5 MHz
+     - 78.79 ns
+     - at least 0
+   * - the same, hold slack
+     - 0.124 ns
+     - at least 0
+   * - the same, routing violations
+     - 0
+     - 0
+
+A falling edge of rst_n opens every switch at once, before any clock edge, and the
+reset or read mode closes its switches one clock later. At a power-up with rst_n
+low from time zero and the clock stopped, the switch state is resolved in the RTL
+but not in the gate-level netlist, and it is known after two clocks under reset
+(design notes, "Switch outputs under reset").
+
+Curves
+------
+
+Each curve is drawn by a committed script in doc/ from the run folders of the CI
+run of 72b141c, from the transistors with the core extracted, except the yield and
+the modelled search, which come from the model runs of the yield table.
+
+.. figure:: readout.png
+
+   Readout at tt: the dark and full-scale amplify phases and the settled transfer
+   (doc/plot_readout.py).
+
+.. figure:: settle.png
+
+   Full-scale settling at ss_hot, the slowest corner, with the 0.1 % band
+   (doc/plot_settle.py).
+
+.. figure:: loop_gain.png
+
+   Loop gains of the gain-of-4 loop, the common-mode loop and the four boost loops
+   at ff_cold, the corner of the lowest boost-loop margin (doc/plot_loop.py).
+
+.. figure:: cal_transistors.png
+
+   One calibration at tt, sample 1: the pre-trim read at code 0, the six
+   integrations and the read at the final code (doc/plot_cal.py).
+
+.. figure:: cal_search.png
+
+   One modelled calibration search at tt (model, doc/plot_yield.py).
+
+.. figure:: cal_yield.png
+
+   Offsets after 2000 modelled calibrations at each corner (model,
+   doc/plot_yield.py).
+
+Layout
+------
+
+The analog core is drawn in Magic Tcl from the kit's device generators. Each cell
+had zero DRC errors and an LVS match in the CI run of 72b141c, and the column
+benches simulate the extractions of the ota, the cmfb and the capacitor array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 35
+
+   * - cell
+     - script
+     - area
+     - arrangement
+   * - ota
+     - layout/ota.tcl
+     - 11,794 um2
+     - pair and cascodes common-centroid with dummies, boosters mirrored
+   * - cmfb
+     - layout/cmfb.tcl
+     - 670 um2
+     - mirror-symmetric
+   * - bias
+     - layout/bias.tcl
+     - 28,257 um2
+     - interdigitated mirror banks, common-centroid pairs, 28 rppd segments
+   * - trim_dac
+     - layout/trim_dac.tcl
+     - 12,051 um2
+     - common-centroid units in a ring of dummies
+   * - capbank
+     - layout/capbank.tcl
+     - 14,678 um2
+     - ten units common-centroid in a ring of 18 dummies, vssa shields
+
+.. figure:: ota_layout.png
+
+   OTA core with its four boosters.
+
+.. figure:: capbank_layout.png
+
+   Capacitor array.
+
+The cmfb, bias and trim DAC layouts are doc/cmfb_layout.png, doc/bias_layout.png
+and doc/trim_dac_layout.png.
+
+Open items
+----------
+
+- The stretch row of the offset (0.2 mV) is missed in 3 of 40 calibrations, worst
+  0.2503 mV at ss_cold. Half a trim step alone is 0.19 to 0.22 mV.
+- The column benches simulate bias and trim_dac from their schematics, because
+  their extractions made a calibration run 41 % slower with the same figures at tt.
+  signoff/ota.toml judges the OTA's gain on all four extractions.
+- ngspice 45 stopped about one logic-driven run in thirty with a time step too small
+  on earlier versions of these decks. Every run of the CI run of 72b141c ran
+  through, and the cause is not found (design notes, "Time points of the
+  logic-driven benches").

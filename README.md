@@ -25,61 +25,69 @@ ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-c96dba7 with an empty HOME, 2026-12-25. The OTA core and the cmfb, bias and trim
-DAC cells are drawn (layout/). signoff/ota.toml ended SIGNOFF PASS: its one row,
-the OTA's gain, ran on the extractions of all four cells. In signoff/reeva.toml
-every bench simulates the extractions of the ota and the cmfb (capacitance only,
-`signoff extract`), bias and trim_dac from their schematics (design notes, "Drawn
-bias and trim DAC in the column benches"), the other cells from their schematics,
-and the logic built from rtl/reeva_ctrl.sv by Verilator where the bench runs it.
-signoff words such a row "met on the schematic", because some cells of each bench
-have no layout. No figure of that run comes from the model, which did not exist yet
-(its own runs are under Model below). Worst is
-over every corner that the row names, and over the mismatch samples of a corner
-where the row has samples.
+72b141c with an empty HOME, 2026-12-25, which ended green in 25 minutes. All three
+configurations ended SIGNOFF PASS: signoff/ota.toml (the OTA's gain on the
+extractions of the ota, cmfb, bias and trim_dac cells), signoff/capbank.toml (the
+capacitor array's ratio on its extraction) and signoff/reeva.toml (every row of
+the specification and the project's own rows). In signoff/reeva.toml every bench
+that holds the stage simulates the extractions of the ota, the cmfb and the
+capacitor array (capacitance only, `signoff extract`), bias and trim_dac from
+their schematics (design notes, "Drawn bias and trim DAC in the column benches"),
+the other cells from their schematics, and the logic built from rtl/reeva_ctrl.sv
+by Verilator where the bench runs it. signoff words such a row "met on the
+schematic", because some cells of each bench have no layout; the source column
+below says what ran. The model row compares the model with the extracted
+transistors of the same run. Worst is over every corner that the row names, and
+over the mismatch samples of a corner where the row has samples; the margin is
+the distance to the limit. The table was printed by `python3 doc/datasheet_rows.py
+--markdown build/signoff` from that run's folders.
 
-In that run the calibration of ff_cold sample 3 stopped with a time step too small
-at 2.2004 us (design notes, "Time points of the logic-driven benches"), so signoff
-measured offset_cal, cal_time and the sigma rows nowhere, and signoff/reeva.toml
-ended SIGNOFF OPEN with the two rows in signoff/pending. Their figures below are
-taken from the other 39 run folders (cal.dat through meas/offset.py, and the deck's
-printed t_cal_us). The run of ce6f187, with the same decks, gave the same table.
+| row | limit | tt | worst | margin | where | source |
+|---|---|---|---|---|---|---|
+| offset_cal | at most 0.5 mV | 0.1423 | 0.2503 mV | 0.25 mV | ss_cold sample 5 | transistors, core extracted |
+| cal_time | at most 12 us | 11.552 | 11.552 us | 0.448 us | ss_cold sample 5 | transistors, core extracted |
+| trim_range | at least 10 mV | 12.701 | 11.677 mV | 1.68 mV | ff_cold | transistors, core extracted |
+| trim_step | at most 0.6 mV | 0.4112 | 0.4467 mV | 0.153 mV | ss_hot | transistors, core extracted |
+| gain_dc | at least 80 dB | 106.61 | 103.21 dB | 23.2 dB | ss_hot | transistors, core extracted |
+| pm_loop | at least 60 deg | 100.25 | 98.82 deg | 38.8 deg | ff_hot | transistors, core extracted |
+| doublet | at most 0.01 % | 8.731e-05 | 0.0001138 % | 0.00989 % | ff_hot | transistors, core extracted |
+| settle | at most 500 ns | 327.4 | 376.75 ns | 123 ns | ss_hot | transistors, core extracted |
+| noise | at most 250 uV rms | 125.26 | 144.57 uV rms | 105 uV rms | ff_hot | transistors, core extracted |
+| power | at most 0.7 mW | 0.44362 | 0.44362 mW | 0.256 mW | tt | transistors, core extracted |
+| gain_dc_stretch (stretch) | at least 95 dB | 106.61 | 103.21 dB | 8.21 dB | ss_hot | transistors, core extracted |
+| offset_cal_stretch (stretch) | at most 0.2 mV | 0.1423 | 0.2503 mV | -0.0503 mV | ss_cold sample 5 | transistors, core extracted |
+| func_typ | at least 3.96, at most 4.04 | 4.0097 | 4.0097 | 0.0303 | tt | transistors, core extracted |
+| func_corners | at least 3.96, at most 4.04 | 4.0097 | 4.0107 | 0.0293 | ff_cold | transistors, core extracted |
+| cm_loop | at least 45 deg | 87.74 | 87.21 deg | 42.2 deg | ss_cold | transistors, core extracted |
+| boost_loops | at least 45 deg | 62.14 | 58.88 deg | 13.9 deg | ff_cold | transistors, core extracted |
+| startup | at most 10 us | 6.712 | 7.914 us | 2.09 us | ss_cold | transistors, core extracted |
+| model_gain | at most 0.05 % | 0.0013928 | 0.0020077 % | 0.048 % | ss_hot | model against the extracted transistors |
+| logic_bench | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus |
+| logic_reset | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus |
+| logic_setup | at least 0 ns | 78.792 | 78.792 ns | 78.8 ns | tt | routed logic, stock flow |
+| logic_hold | at least 0 ns | 0.1238 | 0.1238 ns | 0.124 ns | tt | routed logic, stock flow |
+| logic_route | at most 0 | 0 | 0 | 0 | tt | routed logic, stock flow |
+| offset_cal_line_steps | at most 0.5 mV | 0.1423 | 0.1423 mV | 0.358 mV | tt sample 1 | transistors, core extracted |
+| gain_dc_low_cm | at least 80 dB | 107.48 | 104.81 dB | 24.8 dB | ss_hot | transistors, core extracted |
+| gain_dc_swing_high | at least 80 dB | 109.2 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
+| gain_dc_swing_low | at least 80 dB | 109.2 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
+| trim_step_mismatch | at most 0.6 mV |  | 0.4462 mV | 0.154 mV | ss_hot sample 2 | transistors, core extracted |
+| trim_range_mismatch | at least 10 mV |  | 11.299 mV | 1.3 mV | ff_cold sample 1 | transistors, core extracted |
+| latchup_tie | at most 20 um | 16.071 | 16.071 um | 3.93 um | tt | drawn layouts |
+| wide_metal_space | at least 0 um | 0.06 | 0.06 um | 0.06 um | tt | drawn layouts |
+| ota_gain_dc | at least 80 dB | 106.61 | 103.23 dB | 23.2 dB | ss_hot | transistors, all four cells extracted |
+| capbank_ratio | at most 0.1 % | 0.00010771 | 0.00011954 % | 0.0999 % | ff_cold | extracted array |
 
-| row | figure | worst | limit | where |
-|---|---|---|---|---|
-| func_typ | readout.gain | 4.0102 | 3.96 to 4.04 | tt |
-| func_corners | readout.gain | 4.0113 | 3.96 to 4.04 | ff_cold |
-| offset_cal | cal.vos_abs_mv | 0.2638 mV | at most 0.5 | ff_hot sample 2; 39 of 40 runs, open in signoff/pending |
-| cal_time | cal.t_cal_us | 11.552 us | at most 12 | ss_hot sample 3; 39 of 40 runs, open in signoff/pending |
-| trim_range | trim.range_mv | 11.677 mV | at least 10 | ff_cold |
-| trim_step | trim.step_max_mv | 0.4467 mV | at most 0.6 | ss_hot |
-| gain_dc | gain.a0_db | 103.21 dB | at least 80 | ss_hot |
-| pm_loop | stab.pm_deg | 99.90 deg | at least 60 | ff_hot |
-| doublet | settle.tail_pct | 1.0e-4 % | at most 0.01 | ff_hot |
-| settle | settle.t_settle_ns | 364.4 ns | at most 500 | ss_hot |
-| noise | noise.vn_in_uv | 140.9 uV rms | at most 250 | ff_hot (.noise plus kT/C estimate) |
-| power | power.p_mw | 0.444 mW | at most 0.7 | tt |
-| cm_loop | stab.pm_cm_deg | 87.3 deg | at least 45 | ss_cold |
-| boost_loops | stab.pm_boost_deg | 58.9 deg | at least 45 | ff_cold |
-| startup | startup.t_us | 7.914 us | at most 10 | ss_cold |
-| offset_cal_line_steps (own) | cal_step.vos_abs_mv | 0.1421 mV | at most 0.5 | tt sample 1 (2 seeds) |
-| gain_dc_low_cm (own) | gain.a0_low_db | 104.81 dB | at least 80 | ss_hot |
-| gain_dc_swing_high (own) | gain_swing.a0_swing_high_db | not measured at ss_cold | at least 80 | open in signoff/pending |
-| gain_dc_swing_low (own) | gain_swing.a0_swing_low_db | not measured at ss_cold | at least 80 | open in signoff/pending |
-| trim_step_mismatch (own) | trim.step_max_mv | 0.4462 mV | at most 0.6 | ss_hot sample 2 |
-| trim_range_mismatch (own) | trim.range_mv | 11.299 mV | at least 10 | ff_cold sample 1 |
-| latchup_tie (own) | rules.lub_max_um | 16.071 um | at most 20 | ota layout, worst of the four drawn cells |
-| wide_metal_space (own) | rules.wide_space_margin_um | 0.060 um | at least 0 | bias layout, worst of the four drawn cells |
-| ota_gain_dc (signoff/ota.toml) | ota_gain.a0_db | 103.23 dB | at least 80 | ss_hot, all four cells extracted |
-| gain_dc_stretch | gain.a0_db | 103.21 dB | at least 95 | ss_hot |
-| offset_cal_stretch | cal.vos_abs_mv | 0.2638 mV, missed | at most 0.2 | ff_hot sample 2, 4 of 39 runs over |
-| offset_pre_sigma | cal.vos_pre_mv | 0.80 mV | reported | ff_cold (7 runs; each corner 0.79 to 0.80) |
-| offset_post_sigma | cal.vos_mv | 0.14 mV | reported | ff_cold (7 runs; the other corners 0.08 to 0.12) |
-| model_gain | model.gain_err_pct | 0.0023 % | at most 0.05 | ss_hot; not in that run, see Model below |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | see Logic below | | |
-
-The sigma rows are sample standard deviations over each corner's runs, computed
-from the run folders because signoff measured them nowhere in that run.
+All 40 calibrations and both line-step runs ran through. The stretch row of the
+offset (0.2 mV) is missed in 3 of 40 runs (0.2503 mV at ss_cold sample 5, 0.2395 mV
+at ff_hot and 0.2246 mV at ss_hot); the rounding residual alone is half a trim step,
+0.19 to 0.22 mV. The pre-trim sigma was 0.785 to 0.796 mV at the five corners and the
+post-trim sigma 0.081 to 0.110 mV (8 samples each, reported rows). The noise row is
+an estimate from .noise plus kT/C, as the specification asks. The four planted
+faults were each caught: the undersized trim MSB by trim_step (a reversed step of
+-6.67 mV), the wire load tied to outn by model_gain (1.0014 % at ss_hot), the
+dropped half step by logic_bench (315 failures) and the layout short of xl to the
+tail by LVS of the ota.
 
 The drawn cells, each with zero DRC errors and an LVS match in the same run
 (signoff/ota.toml for the first four, signoff/capbank.toml for the capacitor
@@ -93,45 +101,37 @@ array), are:
 | trim_dac | layout/trim_dac.tcl | 12,051 um2 | 24 devices, 19 ports | doc/trim_dac_layout.png |
 | capbank | layout/capbank.tcl | 14,678 um2 | 28 devices (18 of them dummies), 7 ports | doc/capbank_layout.png |
 
-The capacitor array was drawn after the CI run above. `signoff run
-signoff/capbank.toml` on commit ec07458 ended SIGNOFF PASS in 12.8 CPU seconds.
-Its one row reads the transfer capacitances of the extracted array:
+The capacitor array's Cs/Cf is 3.999996 on each side at tt (Cs 1002.72 fF, Cf
+250.69 fF). Its extraction puts 1.3 aF from inp to ref and from inn to pix, and none
+from inp to outp or inn to outn. Its substrate is tied to vssa by a p+ ring (design
+notes, "Cross terms of the capacitor array"). Its Metal5 plates keep 0.1 um more
+than the wide-metal rule's 0.6 um from the vssa sheet. With the drawn array the
+settling time at tt moved from 315.6 to 327.4 ns (signoff sim of settle at tt before
+and after), because the array's wiring adds about 64 fF to each input node and
+lowers the feedback factor.
 
-| row | figure | worst | limit | where |
-|---|---|---|---|---|
-| capbank_ratio (signoff/capbank.toml) | capbank.ratio_err_pct | 1.2e-4 % | at most 0.1 | ff_cold and ff_hot, both sides alike |
+The datasheet (doc/datasheet.rst) gives the same rows with their curves, drawn by
+the committed scripts in doc/ from the run folders of the same run: the readout
+(doc/readout.png), the settling at ss_hot (doc/settle.png), the loop gains at
+ff_cold (doc/loop_gain.png), one calibration at tt (doc/cal_transistors.png), the
+modelled yield (doc/cal_yield.png) and the layouts.
 
-Cs/Cf is 3.999996 on each side at tt (Cs 1002.72 fF, Cf 250.68 fF), and the
-extraction puts 1.3 aF from inp to ref and from inn to pix, and none from inp to
-outp or inn to outn. Its Metal5 plates keep 0.1 um more than the wide-metal
-rule's 0.6 um from the vssa sheet (meas/rules.py on the same layout). The column
-benches now simulate this extraction. Of the rows above only gain and settle were
-rerun with it, at tt (signoff sim on commit ec07458). Against the schematic array
-(gain from the same bench on d34d637, settle from this commit with the array's
-layout entry taken out) closed_gain moved from 3.99956 to 3.99951,
-settle.t_settle_ns from 315.6 to 327.4 ns and settle.tail_pct from 1.6e-5 to
-1.1e-5 %. The slower settling goes with the array's wiring on inp and inn, about
-64 fF each to vssa and the substrate, which lowers the feedback factor.
-
-The settling waveform at ss_hot, the slowest corner, is doc/settle.png, drawn by
-doc/plot_settle.py from the settle bench of the same run.
-
-The readout gain is 4.010 on the extracted core, against 3.9999 on the schematic
-in the first build. The difference came with the extraction and is within the
-limits; it has not been traced to particular capacitances yet.
+The readout gain is 4.0097 at tt, taken from the dark and full-scale levels against
+their reset levels, while the model bench's transient, the difference of two levels
+in one amplify phase, reads 4.0031 at tt. The difference has not been traced.
 
 ### Logic
 
-The logic rows come from `signoff sim signoff/reeva.toml logic reset flow --corner
-tt` on commit 7cd435d, one bench at a time on one core. None of them depends on an
-analog corner. The flow times both of the standard cells' corners with a 5 % derate
+The logic rows come from the CI run of 72b141c above (the same figures as `signoff
+sim signoff/reeva.toml logic reset flow --corner tt` on commit 7cd435d, one bench
+at a time on one core). None of them depends on an analog corner. The flow times both of the standard cells' corners with a 5 % derate
 on the parasitics that it extracts from its own routing.
 
 | row | figure | value | limit | CPU |
 |---|---|---|---|---|
 | logic_bench | logic.failures | 0 of 28,583 checks | at most 0 | 2 s |
 | logic_reset | reset.unknown_outputs | 0 | at most 0 | 5 s |
-| logic_setup | flow.setup_slack_ns | 78.79 ns | at least 0 | 69 s for the whole flow |
+| logic_setup | flow.setup_slack_ns | 78.79 ns | at least 0 | 60 s for the whole flow |
 | logic_hold | flow.hold_slack_ns | 0.124 ns | at least 0 | |
 | logic_route | flow.route_violations | 0 | at most 0 | |
 
@@ -149,7 +149,7 @@ stopped high or low and read_req high or low, again after a calibration, and wit
 the clock running. The worst hold path runs between the two stages of the reset
 synchroniser at the fast corner. The planted fault
 tests/faults/half_step_dropped.patch gave 315 failures of the logic bench (signoff
-sim on a patched copy of 7cd435d).
+sim on a patched copy of 7cd435d, and the faults check of the CI run of 72b141c).
 
 ### Mismatch run
 
@@ -196,17 +196,18 @@ transistors'.
   the integration. The search follows rtl/reeva_ctrl.sv step for step, half step
   included.
 
-The gain row at each corner, from `signoff sim signoff/reeva.toml model --corner
-CORNER -j 1` on commit 8510c85 (capbank and ota extracted, capacitance only),
-2026-12-25:
+The gain row at each corner, from the CI run of 72b141c (capbank, ota and cmfb
+extracted, capacitance only), 2026-12-25; the CPU column is from `signoff sim
+signoff/reeva.toml model --corner CORNER -j 1` on commit 8510c85, the same bench
+on the array before its substrate tie:
 
 | corner | gain error | model | transistors | first order | A chord | integration gain | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0017 % | 4.003166 | 4.003097 | 3.999851 | 111.3 dB | 376 | 39.0 s |
-| ss_cold | 0.0017 % | 4.002926 | 4.002858 | 3.999853 | 110.5 dB | 396 | 38.8 s |
-| ss_hot | 0.0023 % | 4.002837 | 4.002745 | 3.999822 | 107.3 dB | 326 | 37.1 s |
-| ff_cold | 0.0019 % | 4.003489 | 4.003411 | 3.999830 | 110.2 dB | 423 | 40.8 s |
-| ff_hot | 0.0019 % | 4.003390 | 4.003313 | 3.999819 | 108.9 dB | 346 | 38.6 s |
+| tt | 0.0014 % | 4.003152 | 4.003097 | 3.999851 | 111.3 dB | 376 | 39.0 s |
+| ss_cold | 0.0014 % | 4.002915 | 4.002858 | 3.999852 | 110.5 dB | 396 | 38.8 s |
+| ss_hot | 0.0020 % | 4.002825 | 4.002745 | 3.999822 | 107.3 dB | 326 | 37.1 s |
+| ff_cold | 0.0015 % | 4.003472 | 4.003411 | 3.999830 | 110.2 dB | 423 | 40.8 s |
+| ff_hot | 0.0015 % | 4.003374 | 4.003313 | 3.999819 | 108.9 dB | 346 | 38.6 s |
 
 The first-order column is (Cs - C(inp,ref)) / (Cf - C(inp,outp)) with the loop-gain
 term and no common-mode term. It misses the transistors by 0.08 %, because the
@@ -214,22 +215,24 @@ extracted core's input nodes are unequal (design notes, "Common mode in the mode
 gain"). The CPU column is user time of one run, one ngspice thread.
 
 The modelled calibrations, from `make cal-yield CORNER=<corner>` (seed 1, 2000
-calibrations each) on the same commit, 2026-12-25:
+calibrations each) on a fresh clone of 72b141c after its CI run, 2026-12-25, where
+`make model` printed the tt figures above beside the transistors' in 37 CPU
+seconds:
 
 | corner | within 0.5 mV | worst | sigma | trim step | decision noise |
 |---|---|---|---|---|---|
-| tt | 100 % | 0.2807 mV | 0.1227 mV | 0.4097 mV | 8.06 uV |
-| ss_cold | 100 % | 0.2865 mV | 0.1305 mV | 0.4378 mV | 7.43 uV |
-| ss_hot | 100 % | 0.3167 mV | 0.1327 mV | 0.4451 mV | 9.33 uV |
-| ff_cold | 100 % | 0.2469 mV | 0.1106 mV | 0.3767 mV | 7.07 uV |
-| ff_hot | 100 % | 0.2744 mV | 0.1142 mV | 0.3816 mV | 9.03 uV |
+| tt | 100 % | 0.2807 mV | 0.1227 mV | 0.4097 mV | 8.05 uV |
+| ss_cold | 100 % | 0.2865 mV | 0.1305 mV | 0.4378 mV | 7.42 uV |
+| ss_hot | 100 % | 0.3167 mV | 0.1328 mV | 0.4451 mV | 9.32 uV |
+| ff_cold | 100 % | 0.2469 mV | 0.1106 mV | 0.3767 mV | 7.06 uV |
+| ff_hot | 100 % | 0.2744 mV | 0.1142 mV | 0.3816 mV | 9.02 uV |
 
 Each calibration draws the OTA's offset (1.1 mV, from the pre-trim reads of the
 mismatch run above), every trim unit (0.4 %, the kit's HV PMOS mismatch at 1/20 um
 and 0.5 V overdrive), the latch offset (10 mV, twice the input pair's 5.2 mV from
 the kit's HV NMOS mismatch, since its other pairs are not simulated) and the
 decision noise of each decision. The worst is about half a step plus the DAC's
-error, near the 0.2638 mV worst of the transistors' 39 calibrations in the CI run
+error, near the 0.2503 mV worst of the transistors' 40 calibrations in the CI run
 above. doc/cal_yield.png shows the five
 histograms and doc/cal_search.png the first modelled search at tt, both drawn by
 doc/plot_yield.py from the make cal-yield runs.
@@ -237,43 +240,53 @@ doc/plot_yield.py from the make cal-yield runs.
 The planted fault tests/faults/stage_wire_load_on_outn.patch ties the 5 fF wire
 load of inp to outn. On a patched copy of the same commit the transistors' gain fell
 to 3.963408 at tt while the model's stayed at 4.003062, and model_gain missed with
-1.0005 % (signoff sim at tt, 37.6 CPU seconds).
+1.0005 % (signoff sim at tt, 37.6 CPU seconds). In the CI run of 72b141c the faults
+check caught it at every corner, 0.9994 to 1.0014 %.
 
 ### CPU
 
-The CI run of c96dba7 above took 25.9 minutes on 8 cores, and `make test` took
-176.3 CPU minutes (10,558 s user and 21 s system) as `.ci/run` prints it, about 88
-minutes on a 2-core machine. The runs of ce6f187, 0fcf42b and 30edccf took 169.1,
-171.0 and 191.7 CPU minutes on the same decks, each with the same table of rows
-(30edccf in 27.6 minutes, 11,476 s user and 23 s system, about 96 minutes on a
-2-core machine). Identical runs on this machine thus spread by 13 %, and the
-margin to the budget of 200 is thin. The cmfb's extraction costs little there, while the
-extractions of bias and trim_dac would have added about 45 minutes, which is why
-the column benches keep those two on their schematics. The table gives the wall
-minutes of each bench's runs in the c96dba7 run, each one ngspice thread, summed
-from the run folders by `python3 doc/run_times.py build/signoff`.
+The CI run of 72b141c above took 25 minutes on 8 cores, and `make test` took
+176.7 CPU minutes (10,570 s user and 29 s system) as `.ci/run` prints it, about 88
+minutes on a 2-core machine, within the budget of 200. The run of d547b91 before it,
+with the stab bench broken and the swing ends falling back to the transient, took
+178.9. Earlier runs on the decks before the capacitor array was drawn took 169.1 to
+191.7 CPU minutes with identical rows (ce6f187, c96dba7, 0fcf42b, 30edccf), so
+identical runs on this machine spread by about 13 %. The model bench, its fault,
+the capacitor array's configuration and the flow added about 7 minutes, and the
+swing ends' new operating point saved about 5. The extractions of bias and
+trim_dac would add about 45 minutes, which is why the column benches keep those two
+on their schematics. The table gives the wall minutes of each bench's runs in the
+72b141c run, each one ngspice thread (the flow one OpenROAD thread), summed from
+the run folders by `python3 doc/run_times.py build/signoff`; it includes the
+planted faults' runs.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| ota | ota_gain | 5 | 0.7 |
-| reeva | cal | 40 | 115.0 |
-| reeva | cal_step | 2 | 5.1 |
-| reeva | gain | 5 | 1.2 |
-| reeva | gain_swing | 5 | 6.3 |
-| reeva | noise | 5 | 2.2 |
-| reeva | power | 1 | 0.7 |
-| reeva | readout | 5 | 11.6 |
+| capbank | capbank | 5 | 0.0 |
+| ota | ota_gain | 5 | 0.5 |
+| reeva | cal | 40 | 106.3 |
+| reeva | cal_step | 2 | 5.4 |
+| reeva | flow | 1 | 1.1 |
+| reeva | gain | 5 | 1.3 |
+| reeva | gain_swing | 5 | 1.6 |
+| reeva | logic | 2 | 0.0 |
+| reeva | model | 10 | 5.8 |
+| reeva | noise | 5 | 2.4 |
+| reeva | power | 1 | 0.8 |
+| reeva | readout | 5 | 12.4 |
+| reeva | reset | 1 | 0.1 |
 | reeva | rules | 1 | 0.1 |
-| reeva | settle | 5 | 4.2 |
-| reeva | stab | 5 | 2.9 |
-| reeva | startup | 5 | 13.2 |
-| reeva | trim | 14 | 15.9 |
-| all | | 98 | 179.1 |
+| reeva | settle | 5 | 4.6 |
+| reeva | stab | 5 | 2.8 |
+| reeva | startup | 5 | 14.0 |
+| reeva | trim | 14 | 16.5 |
+| all | | 117 | 175.7 |
 
-On a clean clone of c96dba7, `make layout` reported zero DRC errors and an LVS
-match for all four drawn cells, and `make pex CORNER=tt` extracted them and reran
-gain, settle, trim, noise and stab at tt in 3.4 CPU minutes, with every row that
-those benches feed met.
+On the clean clone of 72b141c after its CI run, `make layout` reported zero DRC
+errors and an LVS match for all five drawn cells (ota 49 devices, cmfb 20, bias 80,
+trim_dac 24, capbank 28), and `make pex CORNER=tt` extracted them and reran gain,
+settle, trim, noise and stab at tt in 3.4 CPU minutes, with every row that those
+benches feed met and the same figures as the CI run.
 
 ## Commands
 
