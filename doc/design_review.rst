@@ -145,10 +145,10 @@ cases through it.
      - One cal run on the extracted core at tt took 2.95 CPU minutes (signoff
        sim of cal at tt, no mismatch, reltol 5e-4) after the logic-driven decks
        got back trtol 7 (design notes, "Time points of the logic-driven
-       benches"). The CI run of c96dba7 took 176.3 CPU minutes in 25.9 minutes
-       on 8 cores; its table of minutes per bench is in the README. Runs spread
-       by about 20 %, so the margin to 200 is thin, and the column benches keep
-       bias and trim_dac on their schematics for it.
+       benches"). The CI run of 72b141c, with every part built, took 176.7 CPU
+       minutes in 25 minutes on 8 cores; its table of minutes per bench is in
+       the README. Identical runs spread by about 13 %, and the column benches
+       keep bias and trim_dac on their schematics for the budget.
    * - 12
      - The capacitor array sits in no analog configuration, so its Metal5
        plates at minimum pitch would pass CI unseen.

@@ -157,7 +157,7 @@ sim on a patched copy of 7cd435d, and the faults check of the CI run of 72b141c)
 whose pre-trim read was two clocks shorter than now, 2026-12-25, 85 CPU minutes
 on 8 cores) gave 29 values and lost sample 13 to a time
 step too small in ngspice (design notes, "Time points of the logic-driven
-benches"), so the run ends unmeasured and stands in signoff/pending. Over the 29
+benches"), so the run ended unmeasured. Over the 29
 samples the offset after calibration was at most 0.237 mV in magnitude (sample 7,
 limit 0.5), with a mean of 0.002 mV and a sigma of 0.134 mV; 4 of 29 were over the
 0.2 mV stretch. The pre-trim offset had a sigma of 1.12 mV, and every calibration
@@ -347,6 +347,6 @@ a line step during an integration adds to the offset that the latch reads.
 | model/ | the Python model of the stage and its calibration (reeva.py), its bench (bench.py) and the report that make model and make cal-yield print |
 | flow/ | the logic's ORFS configuration, SDC and run script |
 | meas/ | measurement scripts read by the benches |
-| tests/ | tests of the measurement scripts, with their generated cases, and the planted faults |
-| signoff/ | configurations (the column, the drawn core with the cells of its gain deck, and the capacitor array), the locked limits and the open items |
-| doc/ | design review, design notes, the crossings record, the plots and their scripts |
+| tests/ | tests of the measurement scripts and the model, with their cases, and the planted faults |
+| signoff/ | configurations (the column, the drawn core with the cells of its gain deck, and the capacitor array), the locked limits and the open items (empty at present) |
+| doc/ | datasheet, design review, design notes, the crossings record, the plots and their scripts |
