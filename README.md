@@ -249,7 +249,9 @@ The CI run of 72b141c above took 25 minutes on 8 cores, and `make test` took
 176.7 CPU minutes (10,570 s user and 29 s system) as `.ci/run` prints it, about 88
 minutes on a 2-core machine, within the budget of 200. The run of d547b91 before it,
 with the stab bench broken and the swing ends falling back to the transient, took
-178.9. Earlier runs on the decks before the capacitor array was drawn took 169.1 to
+178.9. A last CI run of 1451757, which changed only documents after 72b141c, was
+green with all three configurations at SIGNOFF PASS and the same figures, in 26
+minutes and 184.6 CPU minutes (11,050 s user and 29 s system). Earlier runs on the decks before the capacitor array was drawn took 169.1 to
 191.7 CPU minutes with identical rows (ce6f187, c96dba7, 0fcf42b, 30edccf), so
 identical runs on this machine spread by about 13 %. The model bench, its fault,
 the capacitor array's configuration and the flow added about 7 minutes, and the
