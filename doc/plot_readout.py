@@ -7,18 +7,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
-from waves import read_table  # noqa: E402
+from waves import average, read_table  # noqa: E402
 
 # amplify phases of tb/readout.sp, and the windows that its measurements average
 DARK = (15.85e-6, 17.05e-6, (16.85e-6, 17.05e-6))
 FULL = (18.05e-6, 19.45e-6, (19.25e-6, 19.45e-6))
-
-
-def average(time, values, start, stop):
-    picked = [v for t, v in zip(time, values) if start <= t <= stop]
-    if not picked:
-        sys.exit(f"error: no samples from {start} to {stop} s")
-    return sum(picked) / len(picked)
 
 
 def main():
