@@ -88,8 +88,8 @@ C {lab_pin.sym} 1320 630 0 1 {name=l54 lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 1480 600 0 0 {name=CD18 model=cap_cmim w=12.85e-6 l=12.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l55 lab=vssa}
 C {lab_pin.sym} 1480 630 0 1 {name=l56 lab=vssa}
-T {Cu = 250 fF, top plates on inp and inn, bottom plates on the driven nets} 200 -120 0 0 0.3 0.3 {}
-T {dummy ring as drawn, both plates on vssa} 200 330 0 0 0.3 0.3 {}
+T {Cu = 250 fF, 12.85 um square: Cs = 4 Cu and Cf = Cu of like units set the gain of 4, and 1.25 pF per input keeps kT/C within the noise budget. Top plates on inp and inn, bottom plates on the driven nets} 200 -120 0 0 0.3 0.3 {}
+T {dummy ring as drawn, both plates on vssa, units of the same size so that every active unit has like neighbours} 200 330 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=pix}
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=ref}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=inp}

@@ -582,7 +582,8 @@ Open items
 - The stretch row of the offset (0.2 mV) is missed in 3 of 40 calibrations, worst
   0.2503 mV at ss_cold. Half a trim step alone is 0.19 to 0.22 mV.
 - The column benches simulate bias and trim_dac from their schematics, because
-  their extractions made a calibration run 41 % slower with the same figures at tt.
+  their extractions made a calibration run 41 % slower with the same figures at tt
+  (design notes, "Drawn bias and trim DAC in the column benches").
   signoff/ota.toml judges the OTA's gain on all four extractions.
 - ngspice 45 stopped about one logic-driven run in thirty with a time step too small
   on earlier versions of these decks. Every run of the CI run of 72b141c ran

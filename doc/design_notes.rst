@@ -405,8 +405,9 @@ depend on their resistance, but at 1 Hz 1 MOhm would load the outputs and the ga
 would read low. The swing bench therefore sets its Cf paths to 1 MOhm in series with
 1 TH, a short at DC and 6 TOhm at 1 Hz. Both swing ends now converge at every corner
 in about 19 CPU seconds a run, against over three minutes for the failed fallback,
-and read 103.5 dB at worst (ss_hot and ff_hot) and 109.2 dB at tt (signoff sim of
-gain_swing at each corner). These figures are higher than the balanced gain of the
+and read 103.5 dB at worst (ss_hot and ff_hot) and 109.2 dB at tt (extracted core;
+signoff sim of gain_swing at each corner on the tree of 9e38c87, and the CI run of
+72b141c). These figures are higher than the balanced gain of the
 gain bench (106.6 dB at tt), whose 1 GOhm paths still load the outputs at 1 Hz, so
 the balanced figure is the conservative one. The gain bench keeps its paths
 unchanged, with a 1 pH inductor in each that has no effect.
@@ -508,6 +509,20 @@ bench, which coupled inp to ref by 2.03 fF and inp to outp by 0.36 fF in series
 through it. A p+ ring inside the sheet's edge, taken up to the sheet at each corner,
 now ties it to vssa, and the extraction has no floating node left (DRC clean, LVS
 match, the ratio row within 1.2e-4 % at every corner).
+
+Benches that named the stage's capacitors
+-----------------------------------------
+
+Two benches broke when Cs and Cf moved into the capacitor array and its extraction
+(CI run of d547b91). The noise bench read Cu as the capacitance of the kit's
+instances inside the stage (xcsp1 and the others), which the extracted array
+renumbers, so ngspice stopped with "no such device". It now reads Cu from one unit
+of the same size with both plates grounded, which gives the kit's value at the
+corner (125.26 uV at tt, extracted core, signoff sim of noise). The stab bench lists
+its cells itself and lacked capbank, so its deck had no capacitor array and every
+corner failed. capbank is now in its list (pm_loop 100.25 deg at tt, extracted
+core, signoff sim of stab), and both benches passed at every corner in the CI run of
+72b141c.
 
 Switch outputs under reset
 --------------------------

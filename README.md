@@ -106,8 +106,8 @@ The capacitor array's Cs/Cf is 3.999996 on each side at tt (Cs 1002.72 fF, Cf
 from inp to outp or inn to outn. Its substrate is tied to vssa by a p+ ring (design
 notes, "Cross terms of the capacitor array"). Its Metal5 plates keep 0.1 um more
 than the wide-metal rule's 0.6 um from the vssa sheet. With the drawn array the
-settling time at tt moved from 315.6 to 327.4 ns (signoff sim of settle at tt before
-and after), because the array's wiring adds about 64 fF to each input node and
+settling time at tt moved from 315.6 to 327.4 ns (core extracted; signoff sim of
+settle at tt on ec07458 with and without the array's layout entry), because the array's wiring adds about 64 fF to each input node and
 lowers the feedback factor.
 
 The datasheet (doc/datasheet.rst) gives the same rows with their curves, drawn by
