@@ -251,7 +251,10 @@ minutes on a 2-core machine, within the budget of 200. The run of d547b91 before
 with the stab bench broken and the swing ends falling back to the transient, took
 178.9. A last CI run of 1451757, which changed only documents after 72b141c, was
 green with all three configurations at SIGNOFF PASS and the same figures, in 26
-minutes and 184.6 CPU minutes (11,050 s user and 29 s system). Earlier runs on the decks before the capacitor array was drawn took 169.1 to
+minutes and 184.6 CPU minutes (11,050 s user and 29 s system), and one of 9619091
+(documents, plot scripts and schematic text only) gave the same again in 27 minutes
+and 190.9 CPU minutes (11,426 s user and 30 s system), about 96 minutes on a 2-core
+machine. Earlier runs on the decks before the capacitor array was drawn took 169.1 to
 191.7 CPU minutes with identical rows (ce6f187, c96dba7, 0fcf42b, 30edccf), so
 identical runs on this machine spread by about 13 %. The model bench, its fault,
 the capacitor array's configuration and the flow added about 7 minutes, and the
