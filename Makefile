@@ -9,6 +9,10 @@ TEMP ?=
 SEED ?= 1
 JOBS ?= $(shell nproc)
 
+# Run folders of make layout and make pex, apart from those of make test
+LAYOUT_DIR ?= build/layout-check
+PEX_DIR ?= build/pex
+
 CELLS := ota boost_n boost_p cmfb clkgen trim_dac latch lvlshift tgate bias capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/reeva_ctrl_cosim.so
@@ -118,13 +122,13 @@ test: meas-test signoff
 # breaks the boost loops at the cascode gates rather than at booster instances. The
 # capacitor array has a configuration of its own.
 layout: netlists gds
-	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS); rc=$$?; python3 layout/report.py ota; \
-	signoff run signoff/capbank.toml --only drc,lvs -j $(JOBS) || rc=1; python3 layout/report.py capbank; exit $$rc
+	signoff run signoff/ota.toml --only drc,lvs -j $(JOBS) --out $(LAYOUT_DIR)/ota; rc=$$?; python3 layout/report.py $(LAYOUT_DIR)/ota; \
+	signoff run signoff/capbank.toml --only drc,lvs -j $(JOBS) --out $(LAYOUT_DIR)/capbank || rc=1; python3 layout/report.py $(LAYOUT_DIR)/capbank; exit $$rc
 
 pex: check-args all
-	signoff extract signoff/ota.toml $(filter-out capbank,$(LAYOUTS))
-	signoff extract signoff/capbank.toml capbank
-	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS)
+	signoff extract signoff/ota.toml $(filter-out capbank,$(LAYOUTS)) --out $(PEX_DIR)/ota
+	signoff extract signoff/capbank.toml capbank --out $(PEX_DIR)/capbank
+	signoff sim $(CONFIG) gain settle trim noise stab --corner $(SIM_CORNER) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) --samples 0 -j $(JOBS) --out $(PEX_DIR)/reeva
 
 # MODEL
 # The model bench simulates the stage at CORNER and prints the model's figures

@@ -7,10 +7,10 @@ E {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MNG1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=gate}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} 220 30 0 1 {name=l3 lab=gatemid}
+C {lab_pin.sym} 220 30 0 1 {name=l3 lab=runb}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNG2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=gatemid}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNRI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=runb}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=run}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vssa}
@@ -44,15 +44,15 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l29 lab=set1}
 C {lab_pin.sym} 1580 0 0 0 {name=l30 lab=ph2}
 C {lab_pin.sym} 1620 30 0 1 {name=l31 lab=vssa}
 C {lab_pin.sym} 1620 0 0 1 {name=l32 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPR1A l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 1 {name=l33 lab=setmid1}
-C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=ph2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPRI l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l33 lab=runb}
+C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=run}
 C {lab_pin.sym} 1820 -30 0 1 {name=l35 lab=vdda}
 C {lab_pin.sym} 1820 0 0 1 {name=l36 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MPR1B l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l37 lab=set1}
 C {lab_pin.sym} 1980 0 0 0 {name=l38 lab=gate}
-C {lab_pin.sym} 2020 -30 0 1 {name=l39 lab=setmid1}
+C {lab_pin.sym} 2020 -30 0 1 {name=l39 lab=ph2b}
 C {lab_pin.sym} 2020 0 0 1 {name=l40 lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MNR2A l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l41 lab=set2}
@@ -64,15 +64,10 @@ C {lab_pin.sym} 420 170 0 1 {name=l45 lab=set2}
 C {lab_pin.sym} 380 200 0 0 {name=l46 lab=ph1}
 C {lab_pin.sym} 420 230 0 1 {name=l47 lab=vssa}
 C {lab_pin.sym} 420 200 0 1 {name=l48 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MPR2A l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l49 lab=setmid2}
-C {lab_pin.sym} 580 200 0 0 {name=l50 lab=ph1}
-C {lab_pin.sym} 620 170 0 1 {name=l51 lab=vdda}
-C {lab_pin.sym} 620 200 0 1 {name=l52 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MPR2B l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l53 lab=set2}
 C {lab_pin.sym} 780 200 0 0 {name=l54 lab=gateb}
-C {lab_pin.sym} 820 170 0 1 {name=l55 lab=setmid2}
+C {lab_pin.sym} 820 170 0 1 {name=l55 lab=ph1b}
 C {lab_pin.sym} 820 200 0 1 {name=l56 lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MND10 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l57 lab=slow1}
@@ -168,6 +163,36 @@ C {lab_pin.sym} 600 630 0 1 {name=l126 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l127 lab=ph2b}
 C {lab_pin.sym} 800 630 0 1 {name=l128 lab=vssa}
+T {NOR pull-ups run from the other phase's inverter, and the NAND pull-down from runb,} 1400 -120 0 0 0.2 0.2 {}
+T {so no node sits between two devices that are both off} 1400 -95 0 0 0.2 0.2 {}
+T {estimated wire of the drawn cell} 200 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=Cw5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 770 0 1 {name=l129 lab=gate}
+C {lab_pin.sym} 200 830 0 1 {name=l130 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=Cw6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 770 0 1 {name=l131 lab=gateb}
+C {lab_pin.sym} 400 830 0 1 {name=l132 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=Cw7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 770 0 1 {name=l133 lab=runb}
+C {lab_pin.sym} 600 830 0 1 {name=l134 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=Cw8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=l135 lab=set1}
+C {lab_pin.sym} 800 830 0 1 {name=l136 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=Cw9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 1 {name=l137 lab=set2}
+C {lab_pin.sym} 1000 830 0 1 {name=l138 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=Cw10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 1 {name=l139 lab=slow1}
+C {lab_pin.sym} 1200 830 0 1 {name=l140 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1400 800 0 0 {name=Cw11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 770 0 1 {name=l141 lab=slow2}
+C {lab_pin.sym} 1400 830 0 1 {name=l142 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=Cw12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 1 {name=l143 lab=del1}
+C {lab_pin.sym} 1600 830 0 1 {name=l144 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=Cw13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 770 0 1 {name=l145 lab=del2}
+C {lab_pin.sym} 1800 830 0 1 {name=l146 lab=vssa}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=clk}
 C {ipin.sym} 0 -380 0 0 {name=p2 lab=run}
 C {opin.sym} 0 -360 0 0 {name=p3 lab=ph1}

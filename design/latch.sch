@@ -84,10 +84,10 @@ C {lab_pin.sym} 1320 -400 0 1 {name=l60 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -800 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -830 0 1 {name=l61 lab=vdda}
 C {lab_pin.sym} 1480 -800 0 0 {name=l62 lab=reset}
-C {lab_pin.sym} 1520 -770 0 1 {name=l63 lab=qa}
+C {lab_pin.sym} 1520 -770 0 1 {name=l63 lab=rstbuf}
 C {lab_pin.sym} 1520 -800 0 1 {name=l64 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=M16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -630 0 1 {name=l65 lab=qa}
+C {lab_pin.sym} 1520 -630 0 1 {name=l65 lab=rstbuf}
 C {lab_pin.sym} 1480 -600 0 0 {name=l66 lab=qb}
 C {lab_pin.sym} 1520 -570 0 1 {name=l67 lab=q}
 C {lab_pin.sym} 1520 -600 0 1 {name=l68 lab=vdda}
@@ -104,10 +104,10 @@ C {lab_pin.sym} 1720 -400 0 1 {name=l76 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -800 0 0 {name=M19 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -830 0 1 {name=l77 lab=vdda}
 C {lab_pin.sym} 1880 -800 0 0 {name=l78 lab=set}
-C {lab_pin.sym} 1920 -770 0 1 {name=l79 lab=qc}
+C {lab_pin.sym} 1920 -770 0 1 {name=l79 lab=setbuf}
 C {lab_pin.sym} 1920 -800 0 1 {name=l80 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -600 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -630 0 1 {name=l81 lab=qc}
+C {lab_pin.sym} 1920 -630 0 1 {name=l81 lab=setbuf}
 C {lab_pin.sym} 1880 -600 0 0 {name=l82 lab=q}
 C {lab_pin.sym} 1920 -570 0 1 {name=l83 lab=qb}
 C {lab_pin.sym} 1920 -600 0 1 {name=l84 lab=vdda}
@@ -147,6 +147,18 @@ C {lab_pin.sym} 900 -170 0 1 {name=l108 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 2500 -400 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2500 -430 0 1 {name=l109 lab=dec}
 C {lab_pin.sym} 2500 -370 0 1 {name=l110 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1000 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -1030 0 1 {name=l211 lab=rstbuf}
+C {lab_pin.sym} 1480 -1000 0 0 {name=l212 lab=reset}
+C {lab_pin.sym} 1520 -970 0 1 {name=l213 lab=vssa}
+C {lab_pin.sym} 1520 -1000 0 1 {name=l214 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -1000 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -1030 0 1 {name=l215 lab=setbuf}
+C {lab_pin.sym} 1880 -1000 0 0 {name=l216 lab=set}
+C {lab_pin.sym} 1920 -970 0 1 {name=l217 lab=vssa}
+C {lab_pin.sym} 1920 -1000 0 1 {name=l218 lab=vssa}
+T {NOR pull-ups run from the buffered complements of reset and set,} 1560 -1090 0 0 0.2 0.2 {}
+T {so no node sits between two devices that are both off} 1560 -1065 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 -380 0 0 {name=p2 lab=inn}
 C {ipin.sym} 0 -360 0 0 {name=p3 lab=clk}

@@ -68,6 +68,9 @@ C {lab_pin.sym} 1400 -270 0 1 {name=l46 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 1 {name=l47 lab=outb}
 C {lab_pin.sym} 1500 -270 0 1 {name=l48 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1600 -300 0 0 {name=Cw5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 -330 0 1 {name=l49 lab=inb}
+C {lab_pin.sym} 1600 -270 0 1 {name=l50 lab=vssa}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=in}
 C {opin.sym} 0 -380 0 0 {name=p2 lab=out}
 C {opin.sym} 0 -360 0 0 {name=p3 lab=outb}

@@ -1,10 +1,10 @@
-"""Print the DRC error count and the LVS result of a signoff run on signoff/NAME.toml."""
+"""Print the DRC error count and the LVS result of a signoff run folder (default build/signoff/ota)."""
 import json
 import pathlib
 import re
 import sys
 
-folder = pathlib.Path("build/signoff") / (sys.argv[1] if len(sys.argv) > 1 else "ota")
+folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ota")
 report = json.loads((folder / "report.json").read_text())
 checks = report["checks"]
 if "drc" in checks:

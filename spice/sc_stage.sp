@@ -20,13 +20,14 @@ XMUXo vocm cmref cmselb cmsel vdda vssa tgate
 XMUXi vcm_in cmref cmsel cmselb vdda vssa tgate
 
 * CMFB PHASES
-* The phases run while S2 or S3 is closed, so run = NAND(s2b, s3b).
-* Near-minimum devices: the gate drives one clkgen input, a few fF, and changes
+* The phases run while S2 or S3 is closed, so run = NAND(s2b, s3b). Its pull-down
+* returns to s3, the complement of s3b, in place of a series NMOS, so that no node
+* floats between two devices that are off (design notes, "Newton runaway in the
+* clock path"). Near-minimum devices: the gate drives two clkgen inputs and changes
 * only with the mode, so its speed does not matter.
 XMrp1 run s2b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XMrp2 run s3b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMrn1 run s2b mid vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMrn2 mid s3b vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMrn1 run s2b s3 vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xclkgen clk run ph1 ph1b ph2 ph2b vdda vssa clkgen
 Xcmfb outp outn cmfb cmref vbcm ph1 ph1b ph2 ph2b vdda vssa cmfb
 
