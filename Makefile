@@ -97,7 +97,7 @@ cal: check-args all
 	signoff sim $(CONFIG) cal --corner $(SIM_CORNER) --samples 2 --seed $(SEED) $(if $(SIM_TEMP),--at temp=$(SIM_TEMP)) -j $(JOBS)
 
 corners: all
-	signoff sim $(CONFIG) readout cal trim gain stab settle noise power startup --corner $(shell echo $(CORNERS) | tr ' ' ',') --samples 0 -j $(JOBS)
+	signoff sim $(CONFIG) readout cal trim gain stab settle noise power startup transfer --corner $(shell echo $(CORNERS) | tr ' ' ',') --samples 0 -j $(JOBS)
 
 mc: all
 	signoff sim $(CONFIG) cal --corner tt --samples 30 -j $(JOBS)

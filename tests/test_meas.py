@@ -8,6 +8,7 @@ import oppoint
 import settle
 import stab
 import startup
+import transfer
 import trim
 from waves import WaveError, read_table, waveform
 
@@ -272,6 +273,66 @@ def test_phase_margin_of_two_pole_loop():
 def test_positive_feedback_fails():
     with pytest.raises(WaveError):
         stab.phase_margin(*stab.loop_gain(CASES, "positive"))
+
+
+# TRANSFER
+def test_transfer_bow_gives_its_inl():
+    figures = transfer.measure(case("transfer_bow.dat"))
+    assert figures["inl_pct"] == pytest.approx(0.06, abs=0.001)
+    assert figures["inl"][4] == pytest.approx(0.06, abs=0.001)
+    assert figures["inl"][0] == pytest.approx(0.0, abs=1e-9)
+    assert figures["inl"][-1] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain"] == pytest.approx(3.98, abs=1e-4)
+    assert figures["vod"][0] == pytest.approx(3.98 * 0.25 - 2e-3, abs=1e-6)
+    assert figures["vid"][-1] == pytest.approx(-0.25, abs=1e-6)
+    # a 0.25 V step with tau 50 ns, averaged 0.39 to 0.49 us after the step
+    expected = 0.25 * 50e-9 / 0.1e-6 * (math.exp(-0.39 / 0.05) - math.exp(-0.49 / 0.05))
+    assert figures["settle_uv"] == pytest.approx(expected * 1e6, rel=0.05)
+
+
+@pytest.mark.parametrize("name, worst, sign", [("transfer_worst_late.dat", 6, -1),
+                                               ("transfer_worst_early.dat", 2, 1)])
+def test_transfer_worst_point_in_either_order(name, worst, sign):
+    figures = transfer.measure(case(name))
+    assert figures["inl_pct"] == pytest.approx(0.07, abs=0.0005)
+    assert figures["inl"][worst] == pytest.approx(sign * 0.07, abs=0.0005)
+    assert figures["gain"] == pytest.approx(4.0, abs=1e-4)
+
+
+def test_transfer_unsettled_levels_fail():
+    with pytest.raises(WaveError, match="settled"):
+        transfer.measure(case("transfer_slow.dat"))
+
+
+def test_transfer_inverted_output_fails():
+    with pytest.raises(WaveError, match="does not fall"):
+        transfer.measure(case("transfer_inverted.dat"))
+
+
+def test_transfer_half_of_the_output_fails():
+    with pytest.raises(WaveError, match="full scale"):
+        transfer.measure(case("transfer_half_scale.dat"))
+
+
+def test_transfer_record_ending_before_the_last_level_fails(tmp_path):
+    with open(case("transfer_worst_late.dat")) as handle:
+        lines = handle.readlines()
+    short = tmp_path / "transfer.dat"
+    short.write_text("".join(lines[:-20]))
+    with pytest.raises(WaveError, match="outside"):
+        transfer.measure(str(short))
+
+
+@pytest.mark.parametrize("name", ["transfer_truncated.dat", "transfer_garbled.dat", "missing.dat"])
+def test_transfer_damaged_input_fails(name):
+    with pytest.raises(WaveError):
+        transfer.measure(case(name))
+
+
+def test_transfer_script_fails_without_a_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert transfer.main() == 1
+    assert "inl_pct" not in capsys.readouterr().out
 
 
 # DAMAGED INPUT

@@ -96,6 +96,28 @@ def injection_pair(gain, pole1, pole2, r_driver, c_load, sign=1):
 
 
 
+def transfer_record(gain, offset, deviations=None, bow=0.0, step=0.0625, tau=50e-9, dt=10e-9):
+    """The transfer bench's record: pix - ref steps to +4 step at 0.6 us, then falls
+    by step at 1.6 us and every 0.75 us after, eight times. The output settles with
+    tau to gain (pix - ref) + offset, plus bow (1 - u^2) with u = (pix - ref)/(4 step)
+    and the deviation given for a level."""
+    deviations = deviations or {}
+    changes = [0.6e-6] + [1.6e-6 + 0.75e-6 * k for k in range(8)]
+    inputs = [4 * step - step * k for k in range(9)]
+    targets = [gain * x + offset + bow * (1 - (x / (4 * step)) ** 2) + deviations.get(level, 0.0)
+               for level, x in enumerate(inputs)]
+    rows = []
+    vod, vid = 0.0, 0.0
+    for index in range(round(7.62e-6 / dt) + 1):
+        t = index * dt
+        level = sum(1 for change in changes if t > change) - 1
+        if level >= 0:
+            vod = targets[level] + (vod - targets[level]) * math.exp(-dt / tau)
+            vid = inputs[level] + (vid - inputs[level]) * math.exp(-dt / 10e-9)
+        rows.append((t, vod, vid))
+    return rows
+
+
 # ngspice log excerpts for the operating-point check, written in the form that
 # ngspice prints: one operating point found directly, one after the transient fallback
 OP_GOOD = """Circuit: * run at tt, 3.3 v, 27 c
@@ -171,6 +193,15 @@ def main(folder):
         tv_rows, ti_rows = injection_pair(1e4, 1e3, 5e6, 1e5, 1e-12, sign)
         write(folder, f"{name}_v.dat", ["frequency", "re", "im"], tv_rows)
         write(folder, f"{name}_i.dat", ["frequency", "re", "im"], ti_rows)
+    # transfer: a bow of 1.2 mV (0.06 % of 2 V) on a gain of 3.98, and single deviations
+    # whose larger one, 1.4 mV (0.07 %), lies early or late and has either sign
+    columns = ["time", "vod", "vid"]
+    write(folder, "transfer_bow.dat", columns, transfer_record(3.98, -2e-3, bow=1.2e-3))
+    write(folder, "transfer_worst_late.dat", columns, transfer_record(4.0, 0.0, {2: 0.8e-3, 6: -1.4e-3}))
+    write(folder, "transfer_worst_early.dat", columns, transfer_record(4.0, 0.0, {2: 1.4e-3, 6: -0.8e-3}))
+    write(folder, "transfer_slow.dat", columns, transfer_record(4.0, 0.0, tau=150e-9))
+    write(folder, "transfer_inverted.dat", columns, transfer_record(-4.0, 0.0))
+    write(folder, "transfer_half_scale.dat", columns, transfer_record(4.0, 0.0, step=0.03125))
     # damaged files
     with open(os.path.join(folder, "step_falling.dat")) as handle:
         text = handle.read()
@@ -180,6 +211,15 @@ def main(folder):
     lines = text.splitlines(keepends=True)
     lines[400] = lines[400].replace("e-", "x-", 1)
     with open(os.path.join(folder, "step_garbled.dat"), "w") as handle:
+        handle.writelines(lines)
+    with open(os.path.join(folder, "transfer_worst_late.dat")) as handle:
+        text = handle.read()
+    cut = text.rfind("\n", 0, len(text) * 3 // 4) + 20
+    with open(os.path.join(folder, "transfer_truncated.dat"), "w") as handle:
+        handle.write(text[:cut])
+    lines = text.splitlines(keepends=True)
+    lines[500] = lines[500].replace("e-", "e-x", 1)
+    with open(os.path.join(folder, "transfer_garbled.dat"), "w") as handle:
         handle.writelines(lines)
 
 
