@@ -411,6 +411,162 @@ Notes on the table:
   bench and corner.
 
 
+Readout transfer
+----------------
+
+The readout transfer was taken at nine levels over the whole output in one
+amplify phase of the stage alone (tb/transfer.sp, trim at code 0, switches driven
+at vdda levels). The reference line steps first and sets the dark level near
++1 V, and the pixel line then falls in eight equal steps to about -1 V, both
+through the pixel model's source follower. Each level is averaged over the 0.1 us
+that ends 10 ns before the next step. The INL is the largest distance of a level
+from the end-point line through the dark and the last level, in percent of the
+2 V full scale. The project's own row readout_inl holds it to at most 0.1 % at tt
+and at ff_hot, the corner of the largest INL.
+
+The figures come from `signoff sim signoff/reeva.toml transfer --corner <corner>
+-j 1` at commit ecd4430, 2026-12-26, one run at each corner, transistors with the
+core extracted. The CPU time is that of the whole command, user plus system. On a
+copy of the tt deck ngspice alone took 11.1 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - corner
+     - INL
+     - gain
+     - dark level
+     - full scale
+     - largest move in the last 0.25 us
+     - CPU time
+   * - tt
+     - 1.40e-4 %
+     - 4.0031
+     - 1.0252 V
+     - -1.0261 V
+     - 9.8 uV
+     - 13.1 s
+   * - ss_cold
+     - 1.54e-4 %
+     - 4.0029
+     - 1.0144 V
+     - -1.0199 V
+     - 6.7 uV
+     - 13.6 s
+   * - ss_hot
+     - 1.54e-4 %
+     - 4.0027
+     - 1.0024 V
+     - -1.0090 V
+     - 47.8 uV
+     - 12.7 s
+   * - ff_cold
+     - 2.37e-4 %
+     - 4.0034
+     - 1.0382 V
+     - -1.0382 V
+     - 2.0 uV
+     - 13.5 s
+   * - ff_hot
+     - 2.73e-4 %
+     - 4.0033
+     - 1.0306 V
+     - -1.0302 V
+     - 18.0 uV
+     - 13.6 s
+
+The gain is the slope of the end-point line, settled output over pix - ref at the
+stage. The levels at tt and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - level
+     - pix - ref, tt
+     - output, tt
+     - INL, tt
+     - pix - ref, ff_hot
+     - output, ff_hot
+     - INL, ff_hot
+   * - 0
+     - 0.25653 V
+     - 1.02520 V
+     - 0 ppm
+     - 0.25790 V
+     - 1.03062 V
+     - 0 ppm
+   * - 1
+     - 0.19240 V
+     - 0.76851 V
+     - -0.28 ppm
+     - 0.19337 V
+     - 0.77228 V
+     - 0.82 ppm
+   * - 2
+     - 0.12826 V
+     - 0.51173 V
+     - -0.69 ppm
+     - 0.12887 V
+     - 0.51405 V
+     - 0.25 ppm
+   * - 3
+     - 0.06412 V
+     - 0.25496 V
+     - -1.07 ppm
+     - 0.06441 V
+     - 0.25599 V
+     - -0.72 ppm
+   * - 4
+     - 0 V
+     - -0.00171 V
+     - -1.32 ppm
+     - 0 V
+     - -0.00186 V
+     - -1.69 ppm
+   * - 5
+     - -0.06408 V
+     - -0.25821 V
+     - -1.40 ppm
+     - -0.06434 V
+     - -0.25944 V
+     - -2.42 ppm
+   * - 6
+     - -0.12809 V
+     - -0.51448 V
+     - -1.27 ppm
+     - -0.12861 V
+     - -0.51672 V
+     - -2.73 ppm
+   * - 7
+     - -0.19204 V
+     - -0.77047 V
+     - -0.86 ppm
+     - -0.19279 V
+     - -0.77365 V
+     - -2.21 ppm
+   * - 8
+     - -0.25591 V
+     - -1.02611 V
+     - 0 ppm
+     - -0.25687 V
+     - -1.03016 V
+     - 0 ppm
+
+The INL is given here in ppm of the full scale (1 ppm is 1e-4 %). At level 4 the
+reference and pixel lines stand at the same level, so pix - ref is zero and the
+output holds the stage's offset and charge injection. The movement column gives
+the largest change of a level between a read 0.25 us earlier and its read, and
+meas/transfer.py refuses a record in which it exceeds 200 uV. Design notes,
+"Readout transfer", gives the settling, drift and tolerance checks.
+
+.. figure:: transfer.png
+
+   Readout transfer at tt and ff_hot with the end-point lines, and the INL of each
+   level (doc/plot_transfer.py).
+
+
 Calibration yield
 -----------------
 

@@ -601,3 +601,48 @@ its settled value at the end of the slot, and the half step read 209 uV against
 205 uV settled. Bit changes ring for about 100 ns in read mode (the trim bench's
 200 ns slots show the same). The slots are now 100 ns, which leaves every code
 within 0.3 uV of the trim bench's reading at tt.
+
+Readout transfer
+----------------
+
+The transfer bench (tb/transfer.sp) runs the stage alone, with its switches driven
+at vdda levels and the trim at code 0, as in the model bench's readout. After the
+reset the reference line steps once, which sets the dark level near +1 V, and the
+pixel line then falls in eight equal steps at the floating diffusion, 0.75 us
+apart, so the output walks down to about -1 V in one amplify phase. Both lines go
+through the pixel model's source follower with 10 ns edges. meas/transfer.py
+averages each of the nine levels over the 0.1 us before the next step and takes
+the INL against the end-point line through the dark and the last level, as a
+percentage of the 2 V full scale. The input of each level is the measured pix -
+ref at the stage, so the follower's own non-linearity does not enter.
+
+We checked that the levels are settled and held:
+
+- Settling. Each level is read a second time 0.25 us earlier, and the script
+  refuses a record in which a level moved by more than 200 uV, a tenth of the
+  0.1 % limit. The largest move was 48 uV, at ss_hot. Averaged over successive
+  0.1 us windows, the remaining error there falls about eightfold from one window
+  to the next, so the read lies within about 0.3 uV of its final value.
+- Drift. The floating input nodes hold the charge through the amplify phase. With
+  the last level held 5 us longer (copies of the ss_hot and ff_hot decks run in
+  ngspice outside CI), the output moved 0.09 uV a microsecond at ff_hot and less
+  at ss_hot, about 0.5 uV over the whole walk. A drift linear in time is also
+  linear in the level here, so the end-point line takes it up.
+- Tolerance. At ff_hot with reltol 1e-5 in place of 1e-4 the INL read
+  2.724e-4 % against 2.731e-4 %.
+
+Two things failed on the way:
+
+- With the settle bench's steps (0.294 V and 0.588 V at the floating diffusions)
+  the output reached only +0.973 V and -0.980 V at ss_hot, where the follower's
+  gain is 0.83, so the walk missed the ends of the output. The steps are now 3 %
+  larger, and the ends lie between 1.002 and 1.038 V at the five corners.
+- The first read windows ended on the next step. In a generated test record the
+  next level began at that very time point, so the average took part of the step
+  and the settling check refused the record. The windows now end 10 ns before each
+  step. The simulated records were not affected, because the follower and the line
+  delay the step at the stage.
+
+The INL is 1.4e-4 to 2.7e-4 % at the five corners, largest at ff_hot, and falls
+mostly below the line in the lower half of the output (signoff sim of transfer at
+each corner, commit ecd4430, transistors with the core extracted).
