@@ -75,6 +75,14 @@ def printed(log, names):
     return values
 
 
+def line_step(levels, read, kind):
+    """Move of the lines from the read before to this one: pix - ref, or their mean."""
+    before, after = read - 1, read
+    pix = levels[f"pix_{after}"] - levels[f"pix_{before}"]
+    ref = levels[f"ref_{after}"] - levels[f"ref_{before}"]
+    return pix - ref if kind == "differential" else (pix + ref) / 2
+
+
 def template(name, fills):
     with open(os.path.join(ROOT, "tb", name)) as handle:
         text = handle.read()
@@ -163,18 +171,28 @@ def main():
 
     # READOUT
     log = ngspice(folder, "readout", template("model_readout.sp", common))
-    levels = printed(log, ["vod_1", "vod_2", "pix_1", "pix_2", "ref_1", "ref_2", "in_cm_1",
-                           "in_cm_2", "out_cm_1", "out_cm_2", "vcm_in_1", "vod_late_1",
-                           "vod_late_2"])
+    reads = range(1, 5)
+    levels = printed(log, [f"{name}_{k}" for name in ("vod", "pix", "ref", "vod_late") for k in reads]
+                     + ["in_cm_1", "in_cm_2", "in_cm_3", "out_cm_1", "out_cm_2", "vcm_in_1"])
     pix_step = levels["pix_2"] - levels["pix_1"]
     ref_step = levels["ref_2"] - levels["ref_1"]
     vod_step = levels["vod_2"] - levels["vod_1"]
     if abs(pix_step) < 0.1:
         raise BenchError(f"the pixel line moved by {pix_step:.4f} V only")
     g_transient = vod_step / pix_step
-    drift = max(abs(levels[f"vod_{k}"] - levels[f"vod_late_{k}"]) for k in (1, 2)) / abs(vod_step)
+    drift = max(abs(levels[f"vod_{k}"] - levels[f"vod_late_{k}"]) for k in reads) / abs(vod_step)
     if drift > SETTLED:
         raise BenchError(f"the readout moved by {drift:.2e} of its step in its last 0.1 us")
+
+    # The readout's full-scale step is the return from read 2 to read 3, and the
+    # common-mode step the move from read 3 to read 4.
+    line_steps = np.array([[line_step(levels, k, "differential"), line_step(levels, k, "common")]
+                           for k in (3, 4)])
+    if abs(line_steps[0, 0]) < 0.1 or abs(line_steps[1, 1]) < 0.1:
+        raise BenchError("the readout's step or the common-mode step is missing")
+    out_steps = np.array([levels["vod_3"] - levels["vod_2"], levels["vod_4"] - levels["vod_3"]])
+    g_diff_transient, g_cm_transient = np.linalg.solve(line_steps, out_steps)
+    g_readout_transient = out_steps[0] / line_steps[0, 0]
 
     # STAGE
     word, trim_stop, reads = code_word()
@@ -202,6 +220,18 @@ def main():
     steps = reeva.closed_loop_step(matrix, rest, a_chord, cm_share, pix_step, ref_step)
     g_model = steps["vod"] / pix_step
     g_first, g_ratio = reeva.first_order_gain(matrix, rest, a_chord)
+
+    # READOUT LEVELS
+    # The dark level is the OTA's amplify-mode offset at code 0 through the charge
+    # balance; the full-scale level adds the readout's line steps to it.
+    g_diff, g_cm = reeva.line_gains(matrix, rest, a_chord, cm_share)
+    offset_amplify = stage["vod_balanced"] / stage["a0"] - stage["vid_balanced"]
+    noise_gain = reeva.closed_loop_step(matrix, rest, a_chord, cm_share, 0.0, 0.0, 1.0)["vod"]
+    dark = noise_gain * offset_amplify
+    full_pix = levels["pix_2"] - levels["pix_3"]
+    full_ref = levels["ref_2"] - levels["ref_3"]
+    full = dark + reeva.closed_loop_step(matrix, rest, a_chord, cm_share, full_pix, full_ref)["vod"]
+    g_readout = (full - dark) / (full_pix - full_ref)
 
     # DECISION
     gain = reeva.integration_gain(stage["a0"], stage["gm_over_c"])
@@ -260,6 +290,18 @@ def main():
         "cp_ff": 1e15 * rest[0, 0],
         "cp_n_ff": 1e15 * rest[1, 1],
         "cp_cross_ff": -1e15 * rest[0, 1],
+        "g_readout_model": g_readout,
+        "g_readout_transient": g_readout_transient,
+        "g_diff_model": g_diff,
+        "g_diff_transient": g_diff_transient,
+        "g_cm_model": g_cm,
+        "g_cm_transient": g_cm_transient,
+        "out_dark_mv_model": 1e3 * dark,
+        "out_dark_mv_transient": 1e3 * levels["vod_3"],
+        "out_full_v_model": full,
+        "out_full_v_transient": levels["vod_2"],
+        "offset_amplify_uv": 1e6 * offset_amplify,
+        "noise_gain": noise_gain,
         "pix_step_v": pix_step,
         "vod_step_v": vod_step,
         "drift_ppm": 1e6 * drift,

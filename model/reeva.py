@@ -170,15 +170,18 @@ def coupling(matrix, a, b, nets=NETS):
 
 # CLOSED-LOOP GAIN
 
-def closed_loop_step(matrix, rest, a_chord, out_cm_share, pix_step, ref_step, nets=NETS):
+def closed_loop_step(matrix, rest, a_chord, out_cm_share, pix_step, ref_step, offset=0.0,
+                     nets=NETS):
     """Output steps (outp, outn) and input steps (inp, inn) for steps of the two
     lines, from the charge balance at inp and inn.
 
     matrix is the Maxwell matrix of the array (and any other known couplings) over
     nets; rest is the 2x2 capacitance matrix of the rest of the input nodes (OTA,
     switches, wiring) to nodes that stay still. The OTA gives
-    vid = vod / a_chord along the readout, and moves its output common mode by
-    out_cm_share of vod."""
+    vid = vod / a_chord - offset along the readout, and moves its output common
+    mode by out_cm_share of vod. offset is the OTA's input offset as a read in
+    unity feedback gives it, taken from the sampled state (inputs equal, outputs
+    equal)."""
     p, r, ip, im, op, om = (nets.index(n) for n in ("pix", "ref", "inp", "inn", "outp", "outn"))
     unknown = [ip, im, op, om]
     system = np.zeros((4, 4))
@@ -187,13 +190,24 @@ def closed_loop_step(matrix, rest, a_chord, out_cm_share, pix_step, ref_step, ne
         system[row, :] = matrix[node, unknown]
         system[row, :2] += rest[row, :]
         drive[row] = -(matrix[node, p] * pix_step + matrix[node, r] * ref_step)
-    # vid = vod / A
+    # vid = vod / A - offset
     system[2, :] = [1.0, -1.0, -1.0 / a_chord, 1.0 / a_chord]
+    drive[2] = -offset
     # output common mode
     system[3, :] = [0.0, 0.0, 0.5 - out_cm_share, 0.5 + out_cm_share]
     steps = np.linalg.solve(system, drive)
     return {"inp": steps[0], "inn": steps[1], "outp": steps[2], "outn": steps[3],
             "vod": steps[2] - steps[3]}
+
+
+def line_gains(matrix, rest, a_chord, out_cm_share, nets=NETS):
+    """Differential gain, vod over pix - ref with the lines' common mode still, and
+    common-mode-to-differential gain, vod over (pix + ref) / 2 with pix - ref still.
+    A readout whose lines move by d differentially and c in common mode gives
+    vod = gd d + gc c."""
+    differential = closed_loop_step(matrix, rest, a_chord, out_cm_share, 0.5, -0.5, nets=nets)
+    common = closed_loop_step(matrix, rest, a_chord, out_cm_share, 1.0, 1.0, nets=nets)
+    return differential["vod"], common["vod"]
 
 
 def first_order_gain(matrix, rest, a_chord, nets=NETS):

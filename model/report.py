@@ -6,6 +6,12 @@ import sys
 GAIN_ROWS = [
     ("closed-loop gain, pixel step", "g_model", "g_transient", "{:.6f}"),
     ("gain error", "gain_err_pct", None, "{:.4f} % (model_gain: at most 0.05 %)"),
+    ("readout gain, dark to full scale", "g_readout_model", "g_readout_transient", "{:.6f}"),
+    ("differential gain, to pix - ref", "g_diff_model", "g_diff_transient", "{:.6f}"),
+    ("common-mode-to-differential gain", "g_cm_model", "g_cm_transient", "{:.6f}"),
+    ("offset to dark level (noise gain)", "noise_gain", None, "{:.4f}"),
+    ("readout dark level, code 0", "out_dark_mv_model", "out_dark_mv_transient", "{:.4f} mV"),
+    ("readout full-scale level, code 0", "out_full_v_model", "out_full_v_transient", "{:.6f} V"),
     ("Cs/Cf from the array's matrix", "g_ratio", None, "{:.6f}"),
     ("first-order gain, no common-mode term", "g_first_order", None, "{:.6f}"),
     ("OTA chord gain over the readout", None, "a_chord_db", "{:.2f} dB"),

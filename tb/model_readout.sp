@@ -1,4 +1,4 @@
-Reeva model bench: one amplify phase of the stage, reference step then pixel step
+Reeva model bench: one amplify phase of the stage, the readout's line steps and a common-mode step
 
 * model/bench.py fills in the corner's header and cells.
 .include @HEADER@
@@ -24,10 +24,12 @@ Es3b s3b 0 vdda s3 1
 Vhi hi 0 {vdd}
 
 * PIXEL AND REFERENCE LINES
-* The reference line falls 0.25 V at 0.6 us and the pixel line 0.5 V at 2.7 us,
-* through the follower's gain of about 0.85, as in the settle bench.
-Vfd fd 0 PWL(0 2.6 2.7u 2.6 2.71u 2.012)
-Vfdr fdr 0 PWL(0 2.6 0.6u 2.6 0.61u 2.306)
+* Through the follower's gain of about 0.85, as in the settle bench: the reference
+* line falls 0.25 V at 0.6 us and the pixel line 0.5 V at 2.7 us. At 4.8 us both
+* return to the reset level, which is the readout's full-scale step reversed, and
+* at 6.9 us both fall 0.25 V together.
+Vfd fd 0 PWL(0 2.6 2.7u 2.6 2.71u 2.012 4.8u 2.012 4.81u 2.6 6.9u 2.6 6.91u 2.306)
+Vfdr fdr 0 PWL(0 2.6 0.6u 2.6 0.61u 2.306 4.8u 2.306 4.81u 2.6 6.9u 2.6 6.91u 2.306)
 Vpix vpix 0 {vdd}
 Xpix fd vpix pix vpix 0 pixel
 Xref fdr vpix ref vpix 0 pixel
@@ -59,30 +61,41 @@ Rbn outn bn 1e9 noisy=0
 .control
 set num_threads=1
 save outp outn inp inn pix ref vcm_in vocm
-tran 5n 4.8u 0 20n
+tran 5n 9u 0 20n
 
 * LEVELS
 * Each is read 2.05 us after its step, and once more 0.1 us earlier as a check that
-* it has settled: after the reference step (outputs apart by about +1 V), then
-* after the pixel step (about -1 V).
+* it has settled: after the reference step (outputs apart by about +1 V), after the
+* pixel step (about -1 V, the readout's full-scale level), back at the reset level
+* (the dark level) and after the common-mode step.
 let vod = v(outp) - v(outn)
 let out_cm = (v(outp) + v(outn))/2
 let in_cm = (v(inp) + v(inn))/2
 meas tran vod_1 find vod at=2.65u
 meas tran vod_2 find vod at=4.75u
+meas tran vod_3 find vod at=6.85u
+meas tran vod_4 find vod at=8.95u
 meas tran pix_1 find v(pix) at=2.65u
 meas tran pix_2 find v(pix) at=4.75u
+meas tran pix_3 find v(pix) at=6.85u
+meas tran pix_4 find v(pix) at=8.95u
 meas tran ref_1 find v(ref) at=2.65u
 meas tran ref_2 find v(ref) at=4.75u
+meas tran ref_3 find v(ref) at=6.85u
+meas tran ref_4 find v(ref) at=8.95u
 meas tran in_cm_1 find in_cm at=2.65u
 meas tran in_cm_2 find in_cm at=4.75u
+meas tran in_cm_3 find in_cm at=6.85u
 meas tran out_cm_1 find out_cm at=2.65u
 meas tran out_cm_2 find out_cm at=4.75u
 meas tran vcm_in_1 find v(vcm_in) at=2.65u
 meas tran vod_late_1 find vod at=2.55u
 meas tran vod_late_2 find vod at=4.65u
-print vod_1 vod_2 pix_1 pix_2 ref_1 ref_2 in_cm_1 in_cm_2 out_cm_1 out_cm_2 vcm_in_1
-print vod_late_1 vod_late_2
+meas tran vod_late_3 find vod at=6.75u
+meas tran vod_late_4 find vod at=8.85u
+print vod_1 vod_2 vod_3 vod_4 pix_1 pix_2 pix_3 pix_4 ref_1 ref_2 ref_3 ref_4
+print in_cm_1 in_cm_2 in_cm_3 out_cm_1 out_cm_2 vcm_in_1
+print vod_late_1 vod_late_2 vod_late_3 vod_late_4
 rusage tranpoints
 .endc
 .end

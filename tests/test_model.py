@@ -160,6 +160,38 @@ def test_unequal_input_nodes_turn_the_common_mode_into_gain():
     assert step["inp"] == pytest.approx(1000e-15 * -0.5 / (total_p + total_n), rel=1e-9)
 
 
+@pytest.mark.parametrize("rest_p, rest_n", [(210e-15, 200e-15), (200e-15, 210e-15)])
+def test_line_gains_split_the_common_mode(rest_p, rest_n):
+    """Infinite gain: a step of pix - ref alone gives Cs/Cf whatever the nodes,
+    and a step of both lines together 2 (Cs/Cf) (Ctot_n - Ctot_p) / (Ctot_p + Ctot_n)."""
+    m = symmetric_stage(ground=0.0)
+    rest = np.diag([rest_p, rest_n])
+    g_diff, g_cm = reeva.line_gains(m, rest, 1e12, 0.0)
+    total_p, total_n = 1250e-15 + rest_p, 1250e-15 + rest_n
+    assert g_diff == pytest.approx(4.0, rel=1e-9)
+    assert g_cm == pytest.approx(8 * (total_n - total_p) / (total_p + total_n), rel=1e-9)
+    assert abs(g_cm) == pytest.approx(0.02749, rel=1e-3)
+    # the readout's steps, pix -0.5 V and ref -0.25 V, add up from the two gains
+    readout = reeva.closed_loop_step(m, rest, 1e12, 0.0, -0.5, -0.25)["vod"]
+    assert readout == pytest.approx(g_diff * -0.25 + g_cm * -0.375, rel=1e-9)
+
+
+def test_equal_input_nodes_give_no_common_mode_gain():
+    m = symmetric_stage()
+    _, g_cm = reeva.line_gains(m, np.diag([200e-15, 200e-15]), 1e4, 0.0)
+    assert abs(g_cm) < 1e-12
+
+
+@pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3])
+def test_offset_reaches_the_output_through_the_noise_gain(offset):
+    m = symmetric_stage()
+    rest = np.diag([200e-15, 200e-15])
+    dark = reeva.closed_loop_step(m, rest, 1e12, 0.0, 0.0, 0.0, offset)["vod"]
+    total = 1000e-15 + 250e-15 + 5e-15 + 200e-15
+    assert dark == pytest.approx(offset * total / 250e-15, rel=1e-9)
+    assert dark / offset == pytest.approx(5.82, rel=1e-6)
+
+
 def test_rest_of_input_from_probes():
     """Probe runs made from a known rest are read back exactly."""
     m = symmetric_stage()
