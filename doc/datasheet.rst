@@ -411,6 +411,87 @@ Notes on the table:
   bench and corner.
 
 
+Gain and dark level
+-------------------
+
+The output follows vod = Gd (pix - ref) + Gcm (pix + ref) / 2. Gd is the gain to
+the difference of the lines, and Gcm turns the lines' common mode into a
+differential output, because the extracted core's input nodes differ by 2.4 fF of
+common-mode capacitance (design notes, "Readout gain and the lines' common mode").
+A readout whose pixel line falls 0.5 V and whose reference line falls 0.25 V reads
+Gd + 1.5 Gcm, which is the readout.gain of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - figure
+     - tt
+     - ss_hot
+     - source
+   * - differential gain Gd, to pix - ref
+     - 3.99977
+     - 3.99972
+     - transistors, core extracted
+   * - common-mode-to-differential gain Gcm
+     - 0.00663
+     - 0.00604
+     - transistors, core extracted
+   * - readout gain, pix -0.5 V and ref -0.25 V
+     - 4.00974
+     - 4.00876
+     - transistors, core extracted
+   * - the same three from the model
+     - 3.99982, 0.00667, 4.00984
+     - 3.99979, 0.00607, 4.00887
+     - model
+
+These come from the model bench (`signoff sim signoff/reeva.toml model --corner
+CORNER -j 1`, commit c7bd6df, 2026-12-26), whose stage transient steps the pixel
+line, then both lines back to the reset level, then both lines together. The
+readout bench read 4.0097 at tt in the CI run of 72b141c, and 4.00968 on 6a86508
+(`signoff sim signoff/reeva.toml readout --corner tt -j 1`).
+
+The dark level is the output after calibration with the lines still, and most of it
+is the offset that the calibration leaves, times the noise gain of 6.33 at tt.
+Referred to pix - ref it is 1.58 times the OTA's offset after calibration, so within
+about 0.32 mV for the half step of 0.2 mV. The switches' charge injection and the
+change of offset between the read and amplify modes, which the calibration does not
+see, added at most 0.034 mV at the pixel in the runs below (design notes, "Dark
+level and gain over mismatch"). The cal bench reads both figures in one readout
+after its final read, over the 8 seeds of offset_cal at every corner, as the
+reported rows dark_offset, dark_offset_sigma, column_gain and column_gain_sigma.
+Two seeds at two corners (`signoff sim signoff/reeva.toml cal --corner CORNER
+--samples 2 --seed 1`, commit c7bd6df, 2026-12-26, transistors, core extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - run
+     - dark level at the pixel
+     - dark level at the output
+     - gain
+   * - tt, sample 10001
+     - 0.1201 mV
+     - 0.4825 mV
+     - 4.01674
+   * - tt, sample 10002
+     - 0.1206 mV
+     - 0.4833 mV
+     - 4.00705
+   * - ss_hot, sample 10001
+     - 0.2752 mV
+     - 1.1050 mV
+     - 4.01575
+   * - ss_hot, sample 10002
+     - -0.2471 mV
+     - -0.9898 mV
+     - 4.00596
+
+The gain over seeds spreads by about 0.01, much more than Gcm moves it, and follows
+the seed rather than the corner.
+
 Calibration yield
 -----------------
 

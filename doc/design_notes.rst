@@ -601,3 +601,138 @@ its settled value at the end of the slot, and the half step read 209 uV against
 205 uV settled. Bit changes ring for about 100 ns in read mode (the trim bench's
 200 ns slots show the same). The slots are now 100 ns, which leaves every code
 within 0.3 uV of the trim bench's reading at tt.
+
+Readout gain and the lines' common mode
+---------------------------------------
+
+The readout bench read a gain of 4.00968 at tt, while the model bench's transient
+read 4.00310 from a pixel step (transistors, core extracted). The two benches move
+the lines differently. The readout's full-scale step takes the pixel line down
+0.5 V and the reference line 0.25 V, so pix - ref moves by 0.25 V and the lines'
+common mode by 0.375 V. The model bench's pixel step moves pix - ref by 0.5 V and
+the common mode by 0.25 V. With a common-mode-to-differential gain Gcm beside the
+differential gain Gd, the output is vod = Gd (pix - ref) + Gcm (pix + ref)/2, so
+the readout reads Gd + 1.5 Gcm and the pixel step Gd + 0.5 Gcm.
+
+We separated the two terms by runs at tt:
+
+- The readout deck that `signoff sim signoff/reeva.toml readout --corner tt -j 1`
+  wrote on 6a86508, rerun directly in ngspice with only the pixel line stepping
+  (fd to 2.306 V, so pix - ref moves by 0.25 V as in the readout, over the same
+  output range of 0 to -1 V), read 4.00305 against 4.00968 with both lines moving.
+  So the output range, the logic and the level-shifted switch drive play no part.
+- The model bench's stage transient (commit c7bd6df) now also returns both lines
+  to the reset level, the readout's full-scale step reversed, and then steps both
+  down 0.25 V together. It reads Gd = 3.99977 and Gcm = 0.00663, a readout gain of
+  4.00974 and a pixel-step gain of 4.00310.
+
+The term comes from the extracted core's unequal input nodes, as in "Common mode in
+the model's gain". The core's extraction puts 13.55 fF from inn to vssa and 10.85 fF
+from inp, and the rest of the input nodes (devices, switches and wiring, from the
+probe runs) gives inp 0.30 fF more, so inn carries 2.39 fF more of common-mode
+capacitance (1437.2 against 1434.8 fF). A common-mode move of the lines moves both
+input nodes by about 0.7 of it, and the two nodes take charges that differ by
+2.39 fF times that move, which Cf turns into 6.7 mV of differential output per volt
+of line common mode. The model has held this term since that note. It predicts a
+readout gain of 4.00984, Gd = 3.99982 and Gcm = 0.00667 at tt, and 4.00887, 3.99979
+and 0.00607 at ss_hot, where the transistors read 4.00876, 3.99972 and 0.00604
+(model bench at tt and ss_hot, commit c7bd6df). Gcm is 55.6 dB below Gd. Balancing
+the core's input wiring to vssa would remove most of it.
+
+The offset reaches the output through the noise gain, 6.33 at tt and 6.17 at ss_hot
+in the model, which includes about 69 fF between inp and inn through the input pair.
+Referred to the pixel that is 1.58 times the OTA's offset at tt.
+
+Dark level and gain over mismatch
+---------------------------------
+
+The cal and cal_step decks end with one readout after the final read. read_req
+falls and col_rst rises at 17.05 us, S1 and S3 close for five clocks, the dark level
+is averaged 0.4 to 0.6 us after they open, and the lines step as in the readout
+bench at 18.85 us, with the full-scale level averaged 0.6 to 0.8 us later.
+meas/offset.py prints the dark level at the output (cal.dark_mv), referred to
+pix - ref through the gain (cal.dark_in_mv), and the gain from the dark to the
+full-scale level over the lines' step (cal.gain). Reported rows give them over the
+8 seeds of offset_cal at every corner.
+
+The interface asks for eight clocks of reset after a read, and five leave the output
+common mode 80 to 90 mV below vocm at tt from S3's opening to the dark read (38 to
+42 mV at ss_hot). We reran tt sample 10001
+directly with eight clocks (28 mV below vocm at the opening): the dark level moved
+from 0.4825 to 0.4839 mV at the output and the gain by less than 1e-5, so the deck
+keeps five. The full-scale level had settled to 1 uV by 0.6 us after the step at
+tt and still moved by 3 uV in the last 0.1 us at ss_hot, and one tt sample's dark
+level still moved by 6 to 7 uV in each 0.1 us of its read, under 2 uV at the pixel.
+
+The figures before 17.05 us are unchanged. tt sample 10001 of the committed deck
+against the deck of 6a86508 gave the same code (-3), t_cal (11.552 us), pre-trim read
+(-1.1568 mV) and offset after calibration (0.0976 mV, equal to 1e-10 mV). The
+readout adds 2.65 us to the 17 us of a calibration and 15.4 % to its time points
+(15,318 to 17,671). Run side by side on this machine, the old deck took 154 CPU
+seconds and the new one 174.
+
+Runs at tt and ss_hot (`signoff sim signoff/reeva.toml cal --corner CORNER --samples
+2 --seed 1`, commit c7bd6df, transistors, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code
+     - offset after calibration
+     - dark level at the output
+     - dark level at the pixel
+     - gain
+   * - tt, sample 10001
+     - -3
+     - 0.0976 mV
+     - 0.4825 mV
+     - 0.1201 mV
+     - 4.01674
+   * - tt, sample 10002
+     - 6
+     - 0.0641 mV
+     - 0.4833 mV
+     - 0.1206 mV
+     - 4.00705
+   * - ss_hot, sample 10001
+     - -3
+     - 0.1774 mV
+     - 1.1050 mV
+     - 0.2752 mV
+     - 4.01575
+   * - ss_hot, sample 10002
+     - 6
+     - -0.1561 mV
+     - -0.9898 mV
+     - -0.2471 mV
+     - 4.00596
+
+Most of the dark level is the offset that the calibration leaves, times the noise
+gain. The calibration ends within half a trim step, 0.2 mV at the OTA's input, so
+this part stays within about 0.32 mV at the pixel at tt. What the calibration never
+sees is the rest: the switches' charge injection when S1 and S3 open, with its
+mismatch, and the change of the offset between the read mode and the amplify mode.
+Taking the noise gain times the offset after calibration away from each dark level
+leaves -0.135 and +0.078 mV at the output at tt (-0.034 and +0.019 mV at the pixel)
+and +0.011 and -0.027 mV at ss_hot (+0.003 and -0.007 mV at the pixel). The readout
+bench without mismatch, whose offset at its code is below 1 uV, read a dark level of
+-0.059 mV at the output (-0.015 mV at the pixel). So in these runs the part that the
+calibration cannot remove was at most 0.034 mV at the pixel, about a tenth of the
+part it leaves. Four runs make no statistic, and the 40 runs of CI will give the
+spread in the reported rows.
+
+The gain's spread over seeds, 4.0070 to 4.0167 at tt, follows the seed and hardly
+the corner (4.0060 to 4.0158 at ss_hot), as a mismatch of Cs against Cf would.
+cal_step at tt (`signoff sim signoff/reeva.toml cal_step --corner tt --samples 2`,
+commit c7bd6df) kept its offsets after calibration of 0.1423 and 0.0741 mV and read
+gains of 4.0038 and 4.0120.
+
+A first version of cal_step stepped its lines back up to the reset level during the
+readout's amplify phase, since its lines were still down from the calibration. The
+two samples read gains of 3.937 and 4.074, with the full-scale level still drifting
+by 0.1 mV in each 0.1 us. The rising lines lift the input nodes 0.22 V above vcm_in,
+and the input pair's drain-source voltage falls from 0.28 to 0.10 V (the model
+bench's stage at tt without mismatch, run directly with the same step, which still
+read 4.0092), so with mismatch the pair can leave saturation. The lines now return
+to the reset level at 17.35 us, with S1 closed, and step down as in the cal bench.
