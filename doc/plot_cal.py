@@ -23,6 +23,10 @@ def main():
         sys.exit("usage: plot_cal.py CAL_RUN_FOLDER TITLE OUTPUT_PNG")
     folder, label, output = sys.argv[1:]
     x, y = waveform(os.path.join(folder, "cal.dat"), "vod")
+
+    # The readout after the final read is left out.
+    kept = [k for k, t in enumerate(x) if t <= POST_READ[1]]
+    x, y = [x[k] for k in kept], [y[k] for k in kept]
     t_us = [t * 1e6 for t in x]
     figure, (whole, reads) = plt.subplots(2, 1, figsize=(7.2, 4.8), dpi=100)
 
