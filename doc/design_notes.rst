@@ -657,12 +657,13 @@ full-scale level over the lines' step (cal.gain). Reported rows give them over t
 
 The interface asks for eight clocks of reset after a read, and five leave the output
 common mode 80 to 90 mV below vocm at tt from S3's opening to the dark read (38 to
-42 mV at ss_hot). We reran tt sample 10001
-directly with eight clocks (28 mV below vocm at the opening): the dark level moved
-from 0.4825 to 0.4839 mV at the output and the gain by less than 1e-5, so the deck
-keeps five. The full-scale level had settled to 1 uV by 0.6 us after the step at
-tt and still moved by 3 uV in the last 0.1 us at ss_hot, and one tt sample's dark
-level still moved by 6 to 7 uV in each 0.1 us of its read, under 2 uV at the pixel.
+42 mV at ss_hot). We reran tt sample 10001 directly with eight clocks (28 mV below
+vocm at the opening), reading each level at the same time after its event. The
+dark level moved from 0.4825 to 0.4835 mV at the output and the gain from 4.01674
+to 4.01668, so the deck keeps five. The full-scale level had settled to 1 uV by
+0.6 us after the step at tt and still moved by 3 uV in the last 0.1 us at ss_hot,
+and one tt sample's dark level still moved by 6 to 7 uV in each 0.1 us of its read,
+under 2 uV at the pixel.
 
 The figures before 17.05 us are unchanged. tt sample 10001 of the committed deck
 against the deck of 6a86508 gave the same code (-3), t_cal (11.552 us), pre-trim read

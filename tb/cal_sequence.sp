@@ -17,9 +17,9 @@ Iref vdda iref 10u
 * The readout after the final read samples for five clocks, not the eight that the
 * interface asks after a read, to save CPU. The output common mode is then still
 * about 80 mV below vocm at tt, which against eight clocks moved the dark level by
-* 1.4 uV and the gain by less than 1e-5 (design notes, "Dark level and gain over
-* mismatch"). S1 and S3 open at 18.2 us, the dark level is read 0.4 us later and
-* the lines step at 18.85 us, 0.6 us before the full-scale read.
+* 1 uV and the gain by 6e-5 (design notes, "Dark level and gain over mismatch").
+* S1 and S3 open at 18.2 us, the dark level is read 0.4 us later and the lines
+* step at 18.85 us, 0.6 us before the full-scale read.
 Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n)
 Rclk clk_src clk 50
 Vrstn rstn 0 PWL(0 0 3.25u 0 3.251u {vddd})
