@@ -233,6 +233,115 @@ of the CI run of d547b91, so the rows are no longer listed. The cause is still n
 found, and a change to the column can bring a lost run back, which CI then reports
 as a failure of the row.
 
+The cause is now found and fixed in the cells (below, "Newton runaway in the clock
+path").
+
+Newton runaway in the clock path
+--------------------------------
+
+We ran the diagnostic preload library newton-check (a wrapper of the kit's OSDI
+models that counts the model evaluations at Newton iterates beyond 10, 100 and
+1000 V and logs each one in a time window) on the decks that had stopped.
+Every stop follows the same three steps.
+
+1. A clock edge (or the latch strobe's edge from the logic) is a linear ramp, which
+   has no truncation error, so the time step grows to about 0.4 ns just as the ramp
+   crosses the level shifter's threshold. The level shifter's cross-coupled pair,
+   clkgen's NAND, its inverter and a NOR then switch inside one step, and Newton
+   does not converge there (readout sample 30008 at 5.4009 us, a 0.436 ns step;
+   the start-up deck at 4.8009 us, 0.417 ns).
+2. ngspice retries at an eighth of the step from the last iterate of the failed
+   attempt, with clkh already 0.6 to 3.9 V beyond the rail. PSP103 as compiled
+   into OSDI has no voltage limiting, so the retry's linearised steps are not held
+   back.
+3. A node between two series devices that are both off (setmid1 and setmid2 in
+   clkgen's NORs, gatemid in its NAND) carries only junction capacitance, so the
+   current of the gate that the previous iterate overdrove moves it by tens of
+   volts in one iterate (setmid2 at 40 V, start-up deck at 0.909 us). The long
+   delay stages amplify it (set2 42 V, del2 1.1 kV, slow2 8 kV two iterates later,
+   readout sample 30008), PSP103's internal bulk nodes follow to 1e5 to 1e10 V and
+   it returns NaN, from which no smaller step recovers. Node iref is only the node
+   that ngspice names.
+
+The fix removes the floating nodes and gives the clock path's inner nodes their
+wire:
+
+- clkgen's NOR pull-ups take their source from the other phase's inverter (ph2b,
+  ph1b) in place of a series PMOS, and its NAND's pull-down returns to runb (a new
+  inverter of run) in place of a series NMOS. The stage's run gate returns to s3
+  in place of a series NMOS, and the latch's SR pair pulls up from buffered
+  complements of reset and set (rstbuf, setbuf). Each gate keeps its logic, and no
+  node is left between two devices that are both off.
+- 2 fF of estimated wire on each inner node of clkgen and on lvlshift's inb, as the
+  drawn cells will have (the phase nodes, x, xb and the outputs had theirs).
+
+The non-overlap of ph1 and ph2 grew from 2.98 to 3.59 ns and the phases moved 0.5
+to 1.2 ns later (clkgen alone at tt, 30 fF on each phase, schematic), which the
+CMFB does not notice.
+
+Each kept deck stopped before the fix and ran through after it at the same
+tolerances. "After" is the same deck with the cells of commit 8cefcdf in place of
+its clkgen, lvlshift and latch and with the stage's new run gate (newton-check,
+ngspice 45, one thread, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - before
+     - evaluations beyond 10 / 100 / 1000 V, largest
+     - after
+     - evaluations beyond 10 / 100 / 1000 V, largest
+   * - start-up bench of 36164ae, tt, reltol 1e-3
+     - stopped at 3.4041 us
+     - 4,213 / 2,209 / 1,354, 3.9e8 V
+     - ran through
+     - 169 / 4 / 0, 278 V
+   * - readout of 6a86508, tt, sample 30001 (seed 3)
+     - stopped at 12.304 us
+     - 1,957 / 1,039 / 653, 2.9e8 V
+     - ran through
+     - 138 / 0 / 0, 35 V
+   * - readout of 6a86508, tt, sample 30008 (seed 3)
+     - stopped at 5.4005 us
+     - 3,511 / 2,751 / 2,178, 3.9e10 V
+     - ran through
+     - 18 / 0 / 0, 33 V
+   * - cal of 6a86508, tt, sample 10001, 17 us
+     - ran through
+     - 325 / 42 / 2, 1.9 kV
+     - ran through
+     - 0 / 0 / 0, 7.6 V
+   * - sixteen columns of that cal deck (array-probe, KLU, first 1 us)
+     - stopped at 0.3052 us
+     - 8,302 / 4,921 / 3,071, 5.1e8 V
+     - ran through
+     - @A16@
+
+The decks are written by these commands, from a clean checkout of the commit named:
+
+- start-up: `signoff sim signoff/reeva.toml startup --corner tt` on 36164ae, then
+  `option reltol=3e-4` changed to 1e-3 in the run folder's run.sp.
+- readout: `signoff sim signoff/reeva.toml readout --corner tt --samples 8 --seed 3`
+  on 6a86508 (samples 30001 and 30008).
+- cal and sixteen columns: `make cal SEED=1` on 6a86508, then the array-probe tool on
+  sample 10001 with 16 columns, klu and 1u.
+
+The start-up deck's 278 V came while vdda ramped through 1.9 V, from the clock's
+level shifter again. The eight cal decks at tt of commit 8cefcdf (samples 10001 to
+10008, reltol 5e-4, 5 ns) had no evaluation beyond 100 V, and seven of them none
+beyond 10 V (largest 10.5 V).
+
+Tried and not kept:
+
+- Capacitance alone: 2 fF on the three stack nodes took the start-up deck through
+  and made readout sample 30008 stop at 0.506 us. 2 fF on every inner node moved the
+  start-up deck's stop to 4.605 us. 5, 10 and 20 fF ran the decks through with 105
+  to 195 V, always at a NOR stack node.
+- A 5 kOhm, 50 fF clock edge in the bench, and a 10 kOhm rppd in series with each
+  level shifter's input: no fewer excursions than the fix alone, and with the input
+  resistor the cal decks at reltol 1e-3 and a 25 ns step still reached 3.7 kV.
+
 Read length of the calibration decks
 ------------------------------------
 
