@@ -316,7 +316,7 @@ ngspice 45, one thread, 2026-12-26):
      - stopped at 0.3052 us
      - 8,302 / 4,921 / 3,071, 5.1e8 V
      - ran through
-     - @A16@
+     - 160 / 64 / 5, 3.0 kV
 
 The decks are written by these commands, from a clean checkout of the commit named:
 
@@ -328,7 +328,12 @@ The decks are written by these commands, from a clean checkout of the commit nam
   sample 10001 with 16 columns, klu and 1u.
 
 The start-up deck's 278 V came while vdda ramped through 1.9 V, from the clock's
-level shifter again. The eight cal decks at tt of commit 8cefcdf (samples 10001 to
+level shifter again. The sixteen-column deck's excursions all came in its first
+1.4 ns, when the sixteen latches leave the metastable state of an operating point
+without a nodeset (the tool drops the deck's nodesets, because with one for each
+column ngspice 45 crashed in gmin stepping). The same deck with the fix but the
+latch's old SR pair stayed within 71 V, also at 1.4 ns, so the first step from a
+metastable latch remains the one place where an iterate can go beyond 1 kV. The eight cal decks at tt of commit 8cefcdf (samples 10001 to
 10008, reltol 5e-4, 5 ns) had no evaluation beyond 100 V, and seven of them none
 beyond 10 V (largest 10.5 V).
 

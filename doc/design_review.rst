@@ -6,8 +6,9 @@ specification and the plan. Each finding below was shown with a concrete failing
 case, and the plan was changed before the first circuit was drawn. No limit was
 eased. Figures in the failing cases of findings 1 to 8 are the review's estimates
 from the plan's budgets, not simulations; figures in the fix and coverage columns
-name their runs. A later reading of the plan added case A, and two later reviews
-added findings 9 to 25 (below).
+name their runs. A later reading of the plan added case A, and later reviews added
+findings 9 to 31, 34 and 36 (below). Findings 32, 33 and 35 belong to the sixteen
+columns and the second gain setting, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +286,76 @@ verification, not of the circuit.
        breaks").
      - ``stab`` bench at every corner on the extracted core; tests on a flat
        and a hierarchical netlist.
+   * - 26
+     - The readout with mismatch (8 seeds at tt) lost 2 of 8 runs to "timestep
+       too small", and any change to a deck could move such a loss into CI.
+     - high
+     - The cause is found: at a clock edge Newton failed inside one step, the
+       retry started from the failed iterate, and PSP103, which has no voltage
+       limiting, ran away through the nodes between two series devices that
+       were both off. clkgen, the latch's SR pair and the stage's run gate now
+       have no such node, and clkgen's and lvlshift's inner nodes carry their
+       estimated wire (design notes, "Newton runaway in the clock path").
+     - The kept decks (start-up of 36164ae at reltol 1e-3, readout samples
+       30001 and 30008 of 6a86508, the sixteen-column cal deck) stop before the
+       fix and run through after it, with newton-check's counts; ``make mc``,
+       30 seeds of cal at ss_hot and the readout with 8 seeds at tt (README,
+       "Robustness")
+   * - 27
+     - CI took 177 to 191 of its 200 CPU minutes on identical decks.
+     - high
+     - After the fix the decks take the loosest tolerances under which their
+       figures hold (design notes, "Tolerances after the clock-path fix").
+     - CI's CPU time and its per-bench table in the README
+   * - 28
+     - The readout's gain (4.0097 at tt) and the model bench's (4.0031) differ
+       by eight times the model's agreement.
+     - medium
+     - Traced to the lines' common mode: the readout reads Gd + 1.5 Gcm and
+       the model bench's pixel step Gd + 0.5 Gcm, where Gcm comes from 2.4 fF
+       of unequal common-mode capacitance on the extracted core's input nodes
+       (design notes, "Readout gain and the lines' common mode").
+     - ``model`` bench, which prints Gd, Gcm, the readout's gain and its dark
+       and full-scale levels beside the model's; the datasheet gives Gd and
+       Gcm apart
+   * - 29
+     - The readout transfer had two points over half the output, and its
+       linearity was not measured.
+     - medium
+     - A stage-only transient with nine levels from +1 V to -1 V in one
+       amplify phase, and its end-point INL.
+     - ``transfer`` bench and the row ``readout_inl`` (at most 0.1 % of full
+       scale at tt and ff_hot); the datasheet's transfer curve
+   * - 30
+     - The dark level after calibration, as the sensor sees it, was no figure.
+     - medium
+     - The cal decks read a dark and a full-scale level after the final read,
+       so each calibrated column gives its pixel-referred dark level and its
+       gain (design notes, "Dark level and gain over mismatch").
+     - Reported rows ``dark_offset``, ``dark_offset_sigma``, ``column_gain``
+       and ``column_gain_sigma`` on the 40 calibrations of CI
+   * - 31
+     - The missed offset stretch row stood only in the README and datasheet.
+     - low
+     - signoff/pending lists it under a key with no colon, with its best
+       figure and reason, and lists the second gain setting and the sixteen
+       columns as unbuilt parts.
+     - The pending list that CI prints
+   * - 34
+     - At one lost run in thirty, a run count cannot show a fix, and a
+       sixteen-column run would stop 42 % of the time.
+     - medium
+     - The fix is the named cause of finding 26, shown on kept decks that stop
+       before it and run through after it at the same tolerances.
+     - The kept decks of finding 26 and their counts
+   * - 36
+     - Sixteen columns cost 44 times one column under the default solver, and
+       KLU failed its operating point without a shunt.
+     - high
+     - After the fix, one, four and sixteen columns with mismatch timed under
+       both solvers, and the shunt that KLU needs given its reason (design
+       notes, "Solver for the array").
+     - The timed runs in the design notes
 
 Case added while building
 -------------------------
