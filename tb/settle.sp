@@ -63,6 +63,11 @@ Rbn outn bn 1e9 noisy=0
 
 .control
 set num_threads=1
+
+* TOLERANCES
+* reltol at 5e-4. The 5 ns step limit stays, because at 10 ns the settling time moved
+* by 4 ns (design notes, "Tolerances after the clock-path fix").
+option reltol=5e-4
 save outp outn
 * The record runs 25 us past the pixel step, so that the final value lies far
 * outside the tail window of 1 to 5 us.

@@ -42,9 +42,10 @@ Cloadn outn 0 2p
 set num_threads=1
 
 * TOLERANCES
-* reltol at 3e-4, which every corner ran through; at 1e-3 the supply ramp stopped
-* with a time step too small at iref
-option reltol=3e-4
+* reltol at its default of 1e-3 with the 5 ns step limit, which every corner ran
+* through. With a 25 ns limit the ss_cold ramp stopped with a time step too small
+* (design notes, "Tolerances after the clock-path fix").
+option reltol=1e-3
 save outp outn xcol.cmfb xcol.vbtail xcol.vbbn xcol.vbbp xcol.vbdac xcol.vbcm xcol.vcm_in xcol.vrefn xcol.vrefp xcol.vocm xcol.xl xcol.xr xcol.xota.yl xcol.xota.yr xcol.xota.gnl xcol.xota.gnr xcol.xota.gpl xcol.xota.gpr
 tran 5n 12u uic
 let outcm = (v(outp) + v(outn))/2

@@ -68,6 +68,12 @@ Rbn outn bn 1e9 noisy=0
 
 .control
 set num_threads=1
+
+* TOLERANCES
+* reltol at its default of 1e-3, with the 10 ns step limit kept. A 25 ns limit stopped
+* the ss_hot run with a time step too small at a code edge (design notes, "Tolerances
+* after the clock-path fix").
+option reltol=1e-3
 save outp outn xcol.vcm_in
 let stop = 64*slot
 tran 1n $&stop 0 10n
