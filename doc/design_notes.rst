@@ -601,3 +601,90 @@ its settled value at the end of the slot, and the half step read 209 uV against
 205 uV settled. Bit changes ring for about 100 ns in read mode (the trim bench's
 200 ns slots show the same). The slots are now 100 ns, which leaves every code
 within 0.3 uV of the trim bench's reading at tt.
+
+Tolerances after the clock-path fix
+-----------------------------------
+
+Once clkgen's gates and the stage's run gate had no node left between two off
+devices, and clkgen's and lvlshift's inner nodes had their wire loads, we looked
+again at the tolerances of the benches other than the calibration decks. Each
+setting was run with `signoff sim signoff/reeva.toml BENCH --corner CORNER -j 1` on
+commit 8cefcdf with only the deck's control section changed (ota, cmfb and capacitor
+array extracted, the other cells from their schematics, 2026-12-26). CPU is the user
+time of that command on one ngspice thread. Identical runs give identical figures,
+so a setting was taken only if every printed figure stayed within these bounds:
+
+- trim: every code's read-mode offset within 0.1 uV, so every step within 0.2 uV
+- startup: t_us within 10 ns and cm_end_v within 1 mV
+- readout: gain within 1e-5, the dark level within 10 uV, the same code and t_cal
+- settle: t_settle_ns within 1 ns and tail_pct within 1e-5 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before
+     - after
+     - CPU seconds at tt, before / after
+     - largest change
+   * - trim
+     - reltol 1e-4, 10 ns
+     - reltol 1e-3, 10 ns
+     - 68.3 / 43.2
+     - 0.008 uV on a code (ff_cold), no figure moved in its fourth decimal
+   * - startup
+     - reltol 3e-4, 5 ns
+     - reltol 1e-3, 5 ns
+     - 179.6 / 114.9
+     - t_us unchanged (6.911 us at tt, 8.113 us at ss_cold), cm_end_v 0.44 mV
+   * - readout
+     - reltol 1e-3, 5 ns
+     - reltol 5e-4, 25 ns
+     - 41.0 (stopped) / 172.5
+     - gain 2.4e-6 against reltol 5e-4 at 5 ns (185.8 s), dark level 0.4 uV
+   * - settle
+     - reltol 1e-4, 5 ns
+     - reltol 5e-4, 5 ns
+     - 71.4 / 50.2
+     - t_settle 0.30 ns (376.75 to 377.05 ns at ss_hot), tail 2e-6 %
+
+The worst corners were compared as well: trim at ss_hot and ff_cold, startup at
+ss_cold, readout at ff_cold and settle at ss_hot. At the chosen settings every
+corner ran through, trim with its two mismatch samples at each. The trim rows'
+worst figures are those of the CI run of 72b141c (trim_step 0.4467 mV at ss_hot,
+trim_range 11.677 mV at ff_cold, 0.4462 and 11.299 mV with mismatch), and so is the
+readout gain at ff_cold (4.0107). The settling time at ss_hot is 377.05 ns against
+376.75 ns. The start-up time reads 6.911 us at tt and 8.113 us at ss_cold under
+both settings, against 6.712 and 7.914 us in that CI run, so the cell change moved
+it by 0.2 us and the tolerances did not. The five
+runs of each bench then took 585 s for the 14 trim runs of CI (from 41.8 s a run),
+620 s for startup, 878 s for readout and 217 s for settle. Against the CI run of
+72b141c that is 6.7, 3.7 and 1.0 minutes less for trim, startup and settle, and 2.2
+minutes more for readout, whose old setting no longer runs through.
+
+The runaway of Newton is not gone at reltol 1e-3. Three decks stopped with a time
+step too small, and the newton-check diagnostic (a preload library that watches
+the OSDI models' inputs, run outside CI) named the first node beyond 10 V in each:
+
+- readout at tt with its old setting (reltol 1e-3, 5 ns) stopped at 3.4056 us, 5.6
+  ns after a rising clock edge. The first iterate put the latch's set node at 19.8 V
+  and setbuf at -96 V (XM26, XM21, XM19 and XM20), and later ones reached 7e10 V.
+- startup at ss_cold with reltol 1e-3 and a 25 ns limit stopped at 0.641 us in the
+  supply ramp, naming iref. The output of u5's level shifter went to -11 V on the
+  gate of the trim DAC's XMSR5, and then to 3e7 V.
+- trim at ss_hot with reltol 1e-3 and a 25 ns limit stopped at 9.8 us, on the code
+  edge from 48 to 49. Although the clock is held low in that deck, the drain of
+  clkgen's XMNR1A went to -9.2 V, then the run gate's XMRN1 gate to -24 V and the
+  cmref switches to kilovolts.
+
+Each of these decks ran through with a 10 ns or 5 ns limit, so the chosen settings
+sit next to settings that stop. The model bench was left as it is, because reltol
+1e-3 in its two transients saved 3.5 of 46 s at tt. The power bench already runs
+at reltol 1e-3 with a 25 ns limit, and stab, noise, gain and gain_swing are
+operating-point and small-signal benches, which were not tried.
+
+The settling time depends on the step limit more than on reltol. At tt it read
+327.39 ns at 5 ns, 328.35 ns at 2 ns, 323.42 ns at 10 ns and 306.88 ns at 25 ns,
+and 272.30 ns with reltol 1e-3 at 25 ns, so the settle deck keeps its 5 ns limit.
+The 0.1 % band is crossed at a shallow angle there, and a small change of the
+waveform moves the crossing by tens of nanoseconds.
