@@ -159,6 +159,25 @@ C {lab_pin.sym} 1920 -970 0 1 {name=l217 lab=vssa}
 C {lab_pin.sym} 1920 -1000 0 1 {name=l218 lab=vssa}
 T {NOR pull-ups run from the buffered complements of reset and set,} 1560 -1090 0 0 0.2 0.2 {}
 T {so no node sits between two devices that are both off} 1560 -1065 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 -1200 0 0 {name=Cw6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 -1230 0 1 {name=l221 lab=set}
+C {lab_pin.sym} 1000 -1170 0 1 {name=l222 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1100 -1200 0 0 {name=Cw7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 -1230 0 1 {name=l223 lab=reset}
+C {lab_pin.sym} 1100 -1170 0 1 {name=l224 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1200 -1200 0 0 {name=Cw8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 -1230 0 1 {name=l225 lab=q}
+C {lab_pin.sym} 1200 -1170 0 1 {name=l226 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1300 -1200 0 0 {name=Cw9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 -1230 0 1 {name=l227 lab=qb}
+C {lab_pin.sym} 1300 -1170 0 1 {name=l228 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1400 -1200 0 0 {name=Cw10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 -1230 0 1 {name=l229 lab=setbuf}
+C {lab_pin.sym} 1400 -1170 0 1 {name=l230 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1500 -1200 0 0 {name=Cw11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 -1230 0 1 {name=l231 lab=rstbuf}
+C {lab_pin.sym} 1500 -1170 0 1 {name=l232 lab=vssa}
+T {estimated wire of the SR pair and its buffers} 1000 -1290 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 -380 0 0 {name=p2 lab=inn}
 C {ipin.sym} 0 -360 0 0 {name=p3 lab=clk}
