@@ -272,17 +272,20 @@ wire:
   in place of a series NMOS, and the latch's SR pair pulls up from buffered
   complements of reset and set (rstbuf, setbuf). Each gate keeps its logic, and no
   node is left between two devices that are both off.
-- 2 fF of estimated wire on each inner node of clkgen and on lvlshift's inb, as the
-  drawn cells will have (the phase nodes, x, xb and the outputs had theirs).
+- 2 fF of estimated wire on each inner node of clkgen, on lvlshift's inb and on the
+  latch's SR pair and its buffers (set, reset, q, qb, setbuf, rstbuf), as the drawn
+  cells will have (the phase nodes, x, xb, setb, resetb and the outputs had theirs).
 
 The non-overlap of ph1 and ph2 grew from 2.98 to 3.59 ns and the phases moved 0.5
 to 1.2 ns later (clkgen alone at tt, 30 fF on each phase, schematic), which the
 CMFB does not notice.
 
 Each kept deck stopped before the fix and ran through after it at the same
-tolerances. "After" is the same deck with the cells of commit 8cefcdf in place of
+tolerances. "After" is the same deck with the cells of commit af3db83 in place of
 its clkgen, lvlshift and latch and with the stage's new run gate (newton-check,
-ngspice 45, one thread, 2026-12-26):
+ngspice 45, one thread, 2026-12-26). The last two rows are decks that stopped at
+reltol 1e-3 with the first version of the fix (commit 8cefcdf, whose latch had no
+wire on its SR pair):
 
 .. list-table::
    :header-rows: 1
@@ -296,17 +299,17 @@ ngspice 45, one thread, 2026-12-26):
      - stopped at 3.4041 us
      - 4,213 / 2,209 / 1,354, 3.9e8 V
      - ran through
-     - 169 / 4 / 0, 278 V
+     - 171 / 1 / 0, 142 V
    * - readout of 6a86508, tt, sample 30001 (seed 3)
      - stopped at 12.304 us
      - 1,957 / 1,039 / 653, 2.9e8 V
      - ran through
-     - 138 / 0 / 0, 35 V
+     - 134 / 0 / 0, 34 V
    * - readout of 6a86508, tt, sample 30008 (seed 3)
      - stopped at 5.4005 us
      - 3,511 / 2,751 / 2,178, 3.9e10 V
      - ran through
-     - 18 / 0 / 0, 33 V
+     - 8 / 0 / 0, 13 V
    * - cal of 6a86508, tt, sample 10001, 17 us
      - ran through
      - 325 / 42 / 2, 1.9 kV
@@ -316,7 +319,17 @@ ngspice 45, one thread, 2026-12-26):
      - stopped at 0.3052 us
      - 8,302 / 4,921 / 3,071, 5.1e8 V
      - ran through
-     - 160 / 64 / 5, 3.0 kV
+     - @A16H@
+   * - readout of 8cefcdf, tt, no mismatch, reltol 1e-3
+     - stopped at 3.4056 us
+     - 2,671 / 1,277 / 574, 7.2e10 V
+     - ran through
+     - 38 / 0 / 0, 15 V
+   * - cal of 330586a, ss_hot, sample 14, reltol 1e-3
+     - stopped at 11.007 us
+     - 4,987 / 1,930 / 1,167, 2.5e9 V
+     - ran through
+     - 138 / 1 / 0, 103 V
 
 The decks are written by these commands, from a clean checkout of the commit named:
 
@@ -327,13 +340,19 @@ The decks are written by these commands, from a clean checkout of the commit nam
 - cal and sixteen columns: `make cal SEED=1` on 6a86508, then the array-probe tool on
   sample 10001 with 16 columns, klu and 1u.
 
-The start-up deck's 278 V came while vdda ramped through 1.9 V, from the clock's
-level shifter again. The sixteen-column deck's excursions all came in its first
+The start-up deck's 142 V came while vdda ramped through 1.9 V, from the clock's
+level shifter again. The sixteen-column deck's largest excursions come in its first
 1.4 ns, when the sixteen latches leave the metastable state of an operating point
 without a nodeset (the tool drops the deck's nodesets, because with one for each
-column ngspice 45 crashed in gmin stepping). The same deck with the fix but the
-latch's old SR pair stayed within 71 V, also at 1.4 ns, so the first step from a
-metastable latch remains the one place where an iterate can go beyond 1 kV. The eight cal decks at tt of commit 8cefcdf (samples 10001 to
+column ngspice 45 crashed in gmin stepping): @A16TXT@
+
+The two stops at reltol 1e-3 came from the latch's SR pair (set at 19.8 V and
+setbuf at -96 V in the readout deck) and from the trim DAC's drain nodes, each
+between a saturated current source and two steering switches (-5 to -22 V in the
+ss_hot deck, while xl, xr and vbdac moved by 0.2 to 0.5 V between iterates). Both
+ran through once the SR pair and its buffers carried their wire. The trim DAC runs
+from its schematic in the column benches, which has lost its wire loads to the
+layout, so its drain nodes keep only their junctions. The eight cal decks at tt of commit 8cefcdf (samples 10001 to
 10008, reltol 5e-4, 5 ns) had no evaluation beyond 100 V, and seven of them none
 beyond 10 V (largest 10.5 V).
 
@@ -834,23 +853,6 @@ seconds and the new one 174.
 Runs at tt and ss_hot (`signoff sim signoff/reeva.toml cal --corner CORNER --samples
 2 --seed 1`, commit c7bd6df, transistors, core extracted):
 
-Tolerances after the clock-path fix
------------------------------------
-
-Once clkgen's gates and the stage's run gate had no node left between two off
-devices, and clkgen's and lvlshift's inner nodes had their wire loads, we looked
-again at the tolerances of the benches other than the calibration decks. Each
-setting was run with `signoff sim signoff/reeva.toml BENCH --corner CORNER -j 1` on
-commit 8cefcdf with only the deck's control section changed (ota, cmfb and capacitor
-array extracted, the other cells from their schematics, 2026-12-26). CPU is the user
-time of that command on one ngspice thread. Identical runs give identical figures,
-so a setting was taken only if every printed figure stayed within these bounds:
-
-- trim: every code's read-mode offset within 0.1 uV, so every step within 0.2 uV
-- startup: t_us within 10 ns and cm_end_v within 1 mV
-- readout: gain within 1e-5, the dark level within 10 uV, the same code and t_cal
-- settle: t_settle_ns within 1 ns and tail_pct within 1e-5 %
-
 .. list-table::
    :header-rows: 1
 
@@ -913,6 +915,26 @@ and the input pair's drain-source voltage falls from 0.28 to 0.10 V (the model
 bench's stage at tt without mismatch, run directly with the same step, which still
 read 4.0092), so with mismatch the pair can leave saturation. The lines now return
 to the reset level at 17.35 us, with S1 closed, and step down as in the cal bench.
+
+Tolerances after the clock-path fix
+-----------------------------------
+
+Once clkgen's gates and the stage's run gate had no node left between two off
+devices, and clkgen's and lvlshift's inner nodes had their wire loads, we looked
+again at the tolerances of the benches other than the calibration decks. Each
+setting was run with `signoff sim signoff/reeva.toml BENCH --corner CORNER -j 1` on
+commit 8cefcdf with only the deck's control section changed (ota, cmfb and capacitor
+array extracted, the other cells from their schematics, 2026-12-26). CPU is the user
+time of that command on one ngspice thread. Identical runs give identical figures,
+so a setting was taken only if every printed figure stayed within these bounds:
+
+- trim: every code's read-mode offset within 0.1 uV, so every step within 0.2 uV
+- startup: t_us within 10 ns and cm_end_v within 1 mV
+- readout: gain within 1e-5, the dark level within 10 uV, the same code and t_cal
+- settle: t_settle_ns within 1 ns and tail_pct within 1e-5 %
+
+.. list-table::
+   :header-rows: 1
 
    * - bench
      - before
@@ -980,3 +1002,52 @@ The settling time depends on the step limit more than on reltol. At tt it read
 and 272.30 ns with reltol 1e-3 at 25 ns, so the settle deck keeps its 5 ns limit.
 The 0.1 % band is crossed at a shallow angle there, and a small change of the
 waveform moves the crossing by tens of nanoseconds.
+
+Solver for the array
+--------------------
+
+We timed one, four and sixteen columns of the cal deck with mismatch under both
+solvers, on the decks that the array-probe tool writes from sample 1 of `make mc`
+(commit 330586a, tt, reltol 1e-3 with a 5 ns step, the first 1 us, one ngspice
+thread each, with up to thirteen runs sharing the eight cores, 2026-12-26). CPU is
+user time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns
+     - default sparse solver
+     - KLU with rshunt=1e12
+     - Newton iterations (sparse / KLU)
+   * - 1
+     - 17.3 s
+     - 16.9 s
+     - 4,928 / 4,956
+   * - 4
+     - 111.9 s (6.5 times)
+     - 83.0 s (4.9 times)
+     - 5,268 / 5,293
+   * - 16
+     - 725.5 s (42 times)
+     - 381.4 s (22.6 times)
+     - 5,524 / 5,414
+
+Every run went through its microsecond, the sixteen columns with mismatch under KLU
+too, which had stopped at 0.305 us before the fix. The iterations hardly grow with
+the columns, so the columns do not disturb each other's steps, and the default
+solver's factor and solve grow faster than linearly (the design review's finding
+36 measured 17.2, 112 and 754 s). The array's budget should be set from the KLU
+column, about 24 s of CPU a column and microsecond at sixteen columns.
+
+KLU still needs the shunt. Without it the deck's operating point fails: gmin
+stepping reports a singular matrix at an inner source node of a dummy device in
+the extracted core and at the inner nodes of the bias cell's resistor chains, and
+source stepping and the transient operating point end with NaN. rshunt=1e12 puts
+1 pS from every node to ground. The highest DC impedance in the deck is the OTA's
+output, about 3e8 Ohm, so the shunt lowers the gain by 0.03 %, and the floating
+input nodes of the amplify phase (about 1.4 pF) drift by less than 1 uV in a
+microsecond. On the whole cal deck of the same sample it moved no figure beyond
+1 uV: code -1 under both, offset after calibration -0.1422 against -0.1421 mV,
+pre-trim offset -0.5161 against -0.5153 mV, the dark level at the pixel -0.2111 mV
+under both and the gain 4.003874 against 4.003875. The column benches keep the
+default solver, since KLU saves 2 % on one column and breaks .noise.

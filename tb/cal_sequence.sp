@@ -49,11 +49,11 @@ set num_threads=1
 * TOLERANCES
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the time
 * points at every clock edge. xtrtol sets it back to the default of 7, with reltol
-* at 1e-3. The step limit stays at 5 ns: at 25 ns the level shifters and the latch
-* flipped within one step and Newton ran away again (design notes, "Newton runaway
-* in the clock path").
+* at 5e-4 and a 5 ns step limit. At reltol 1e-3 or a 25 ns limit, runs still stopped
+* once in about thirty, from the trim DAC's drain nodes or the level shifters
+* (design notes, "Newton runaway in the clock path").
 set xtrtol=7
-option reltol=1e-3
+option reltol=5e-4
 save outp outn pix ref xcol.vocm caldone u5 u4 u3 u2 u1 u0
 tran 5n 19.65u
 meas tran tdone when v(caldone)=0.6 rise=1

@@ -48,11 +48,11 @@ set num_threads=1
 * TOLERANCES
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the time
 * points at every clock edge. xtrtol sets it back to the default of 7, with reltol
-* at 1e-3 and a 5 ns step limit. At 1e-3 the tt run stopped once in the latch's SR
-* pair, which ran through once that pair carried its wire (design notes,
-* "Tolerances after the clock-path fix").
+* at 5e-4 and a 5 ns step limit, as in the calibration decks. At 1e-3 a mismatch
+* sample stopped from the trim DAC's drain nodes (design notes, "Newton runaway in
+* the clock path").
 set xtrtol=7
-option reltol=1e-3
+option reltol=5e-4
 save outp outn pix ref caldone xcol.vocm u5 u4 u3 u2 u1 u0
 tran 5n 19.45u
 meas tran cm_reset avg v(outp) from=12.8u to=13.0u

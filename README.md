@@ -116,9 +116,16 @@ the committed scripts in doc/ from the run folders of the same run: the readout
 ff_cold (doc/loop_gain.png), one calibration at tt (doc/cal_transistors.png), the
 modelled yield (doc/cal_yield.png) and the layouts.
 
-The readout gain is 4.0097 at tt, taken from the dark and full-scale levels against
-their reset levels, while the model bench's transient, the difference of two levels
-in one amplify phase, reads 4.0031 at tt. The difference has not been traced.
+The output follows vod = Gd (pix - ref) + Gcm (pix + ref) / 2. The readout moves
+the pixel line 0.5 V and the reference line 0.25 V, so its gain is Gd + 1.5 Gcm,
+while the model bench's pixel step reads Gd + 0.5 Gcm. Gcm comes from the 2.4 fF by
+which the extracted core's input nodes differ in common-mode capacitance (design
+notes, "Readout gain and the lines' common mode"). At tt the model bench gave
+Gd = 3.999774 and Gcm = 0.006633 on the transistors (model 3.999819 and 0.006668),
+so the readout-type gain is 4.009738 and the pixel step's 4.003097 (`signoff sim
+signoff/reeva.toml model --corner tt -j 1` on c7bd6df, core extracted). The model
+bench prints both gains and the readout's dark and full-scale levels beside the
+model's.
 
 ### Logic
 
@@ -301,8 +308,8 @@ benches feed met and the same figures as the CI run.
 | `make test` | the measurement-script tests, then `signoff run` on signoff/ota.toml, signoff/capbank.toml and signoff/reeva.toml |
 | `make cal CORNER=ss TEMP=-20 SEED=7` | calibrations with mismatch drawn from SEED and the offset read at the final code; signoff sim runs such samples two or more at a time, so two run |
 | `make corners`, `make mc` | every bench at every corner; the cal bench at 30 fixed seeds at tt |
-| `make layout` | DRC and LVS of the drawn cells (layout/ota.tcl, cmfb.tcl, bias.tcl, trim_dac.tcl, capbank.tcl) through `signoff run --only drc,lvs` on signoff/ota.toml and signoff/capbank.toml, then the DRC count and the LVS results |
-| `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota, the cmfb and the capacitor array |
+| `make layout` | DRC and LVS of the drawn cells (layout/ota.tcl, cmfb.tcl, bias.tcl, trim_dac.tcl, capbank.tcl) through `signoff run --only drc,lvs` on signoff/ota.toml and signoff/capbank.toml, then the DRC count and the LVS results; its run folders are build/layout-check/ota and build/layout-check/capbank |
+| `make pex CORNER=tt` | extracts the drawn cells (capacitance only) and reruns gain, settle, trim, noise and stab at CORNER without mismatch, on the extractions of the ota, the cmfb and the capacitor array; its run folders are under build/pex, so neither target touches the run folders of `make test` in build/signoff |
 | `make logic`, `make reset-test` | the logic bench and the reset test in Icarus; print `failures` and `unknown_outputs` |
 | `make flow` | the stock ORFS flow on the logic in build/flow at the kit's slow and fast corners (flow/run.sh, about one CPU minute); prints the worst setup and hold slack and the routing violations |
 | `make model CORNER=ss_hot` | the model bench at CORNER (TEMP as for make cal), then the model's figures beside the transistors' |
@@ -319,7 +326,8 @@ last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means
 that every failing item is listed in signoff/pending. It also needs ngspice 45,
 xschem, Verilator, Icarus Verilog 13, Magic, Netgen, KLayout's Python module, the
 IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its
-Yosys and OpenROAD, Python 3 and pytest.
+Yosys and OpenROAD, Python 3 and pytest, and NumPy for the model. The plot scripts
+in doc/ also import matplotlib, which CI does not run.
 `.ci/run` installs the system and Python packages and runs `make test` from a
 clean build.
 
