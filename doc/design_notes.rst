@@ -953,9 +953,10 @@ so a setting was taken only if every printed figure stayed within these bounds:
      - t_us unchanged (6.911 us at tt, 8.113 us at ss_cold), cm_end_v 0.44 mV
    * - readout
      - reltol 1e-3, 5 ns
-     - reltol 5e-4, 25 ns
-     - 41.0 (stopped) / 172.5
-     - gain 2.4e-6 against reltol 5e-4 at 5 ns (185.8 s), dark level 0.4 uV
+     - reltol 5e-4, 5 ns (see below)
+     - 41.0 (stopped) / 185.8
+     - the reference for 25 ns, which moved the gain by 2.4e-6 and the dark level
+       by 0.4 uV in 172.5 s
    * - settle
      - reltol 1e-4, 5 ns
      - reltol 5e-4, 5 ns
@@ -1051,3 +1052,51 @@ microsecond. On the whole cal deck of the same sample it moved no figure beyond
 pre-trim offset -0.5161 against -0.5153 mV, the dark level at the pixel -0.2111 mV
 under both and the gain 4.003874 against 4.003875. The column benches keep the
 default solver, since KLU saves 2 % on one column and breaks .noise.
+
+Calibration and readout decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic-driven decks were tried on the eight cal decks at tt that `signoff sim
+signoff/reeva.toml cal --corner tt --samples 8 --seed 1` writes on commit 8cefcdf
+(samples 10001 to 10008), run directly in ngspice under newton-check, 2026-12-26.
+The work is the count of model evaluations, which follows the CPU time on a
+loaded machine better than the CPU time does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - runs
+     - stopped
+     - evaluations beyond 100 V, largest
+     - work against reltol 5e-4 and 5 ns
+   * - reltol 5e-4, 5 ns
+     - 8
+     - 0
+     - none, 10.5 V
+     - 1
+   * - reltol 1e-3, 25 ns
+     - 8
+     - 1 (sample 10004 at 9.104 us)
+     - 0 to 1,444 in the others, up to 7.6e6 V
+     - 0.75
+   * - reltol 1e-3, 5 ns
+     - 4
+     - 0
+     - 0 or 1, 106 V
+     - 0.81
+   * - reltol 5e-4, 25 ns
+     - 1
+     - 0
+     - 63, 1.45 kV
+     - 0.94
+
+Every run that went through ended on the same code as at reltol 5e-4, with offsets
+within 0.3 uV. At reltol 1e-3 and 5 ns the 30 mismatch samples of `make mc` at tt
+then ran through, but sample 14 of 30 at ss_hot stopped at 11.007 us (commit
+330586a). With the latch's SR pair given its wire (commit af3db83) that deck ran
+through, and so did the readout deck that had stopped at tt, but the readout with 8
+mismatch samples at tt (seed 3) lost sample 30005 at 5.2056 us, again from the trim
+DAC's drain nodes. The calibration, line-step and readout decks therefore keep
+reltol 5e-4 and the 5 ns step limit, and the CPU target of 150 minutes is missed
+for it (README, "CPU").
