@@ -319,7 +319,7 @@ wire on its SR pair):
      - stopped at 0.3052 us
      - 8,302 / 4,921 / 3,071, 5.1e8 V
      - ran through
-     - @A16H@
+     - 0 / 0 / 0, 5.9 V
    * - readout of 8cefcdf, tt, no mismatch, reltol 1e-3
      - stopped at 3.4056 us
      - 2,671 / 1,277 / 574, 7.2e10 V
@@ -341,10 +341,12 @@ The decks are written by these commands, from a clean checkout of the commit nam
   sample 10001 with 16 columns, klu and 1u.
 
 The start-up deck's 142 V came while vdda ramped through 1.9 V, from the clock's
-level shifter again. The sixteen-column deck's largest excursions come in its first
+level shifter again. The sixteen-column deck's largest excursions came in its first
 1.4 ns, when the sixteen latches leave the metastable state of an operating point
 without a nodeset (the tool drops the deck's nodesets, because with one for each
-column ngspice 45 crashed in gmin stepping): @A16TXT@
+column ngspice 45 crashed in gmin stepping). With the new SR pair but no wire on it
+that step reached 3.0 kV (64 evaluations beyond 100 V), with the old SR pair 71 V,
+and with the SR pair and its buffers carrying their wire 5.9 V.
 
 The two stops at reltol 1e-3 came from the latch's SR pair (set at 19.8 V and
 setbuf at -96 V in the readout deck) and from the trim DAC's drain nodes, each
