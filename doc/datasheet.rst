@@ -147,13 +147,14 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and the project's own rows, from
-`.ci/run` on a clean clone of commit 72b141c, 2026-12-25, in which signoff/reeva.toml,
+`.ci/run` on a clean clone of commit a3171ac, 2026-12-26, in which signoff/reeva.toml,
 signoff/ota.toml and signoff/capbank.toml all ended SIGNOFF PASS. It was printed
 by doc/datasheet_rows.py from that run's folders. The tt column gives the typical
 corner (for rows with mismatch samples, the worst tt sample), the worst column the
 value nearest the limit over the row's corners and samples, and the margin its
 distance to the limit. A negative margin marks a missed stretch row, which gates
-nothing.
+nothing. Reported rows give their spread over every corner and sample in place of a
+worst value, and their tt spread over the tt samples.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +169,8 @@ nothing.
      - source
    * - offset_cal
      - at most 0.5 mV
-     - 0.1423
-     - 0.2503 mV
+     - 0.1421
+     - 0.25 mV
      - 0.25 mV
      - ss_cold sample 5
      - transistors, core extracted
@@ -178,7 +179,7 @@ nothing.
      - 11.552
      - 11.552 us
      - 0.448 us
-     - ss_cold sample 5
+     - ss_cold sample 2
      - transistors, core extracted
    * - trim_range
      - at least 10 mV
@@ -210,15 +211,15 @@ nothing.
      - transistors, core extracted
    * - doublet
      - at most 0.01 %
-     - 8.731e-05
-     - 0.0001138 %
+     - 8.709e-05
+     - 0.0001141 %
      - 0.00989 %
      - ff_hot
      - transistors, core extracted
    * - settle
      - at most 500 ns
-     - 327.4
-     - 376.75 ns
+     - 327.61
+     - 377.05 ns
      - 123 ns
      - ss_hot
      - transistors, core extracted
@@ -231,8 +232,8 @@ nothing.
      - transistors, core extracted
    * - power
      - at most 0.7 mW
-     - 0.44362
-     - 0.44362 mW
+     - 0.44439
+     - 0.44439 mW
      - 0.256 mW
      - tt
      - transistors, core extracted
@@ -245,10 +246,24 @@ nothing.
      - transistors, core extracted
    * - offset_cal_stretch (stretch)
      - at most 0.2 mV
-     - 0.1423
-     - 0.2503 mV
-     - -0.0503 mV
+     - 0.1421
+     - 0.25 mV
+     - -0.05 mV
      - ss_cold sample 5
+     - transistors, core extracted
+   * - offset_pre_sigma
+     - reported (sigma)
+     - 0.79113
+     - 0.78447 to 0.79631 mV
+     - 
+     - 5 corners
+     - transistors, core extracted
+   * - offset_post_sigma
+     - reported (sigma)
+     - 0.091279
+     - 0.081226 to 0.11122 mV
+     - 
+     - 5 corners
      - transistors, core extracted
    * - func_typ
      - at least 3.96, at most 4.04
@@ -280,15 +295,15 @@ nothing.
      - transistors, core extracted
    * - startup
      - at most 10 us
-     - 6.712
-     - 7.914 us
-     - 2.09 us
+     - 6.911
+     - 8.114 us
+     - 1.89 us
      - ss_cold
      - transistors, core extracted
    * - model_gain
      - at most 0.05 %
-     - 0.0013928
-     - 0.0020077 %
+     - 0.0013872
+     - 0.0020135 %
      - 0.048 %
      - ss_hot
      - model against the extracted transistors
@@ -329,10 +344,38 @@ nothing.
      - routed logic, stock flow
    * - offset_cal_line_steps
      - at most 0.5 mV
-     - 0.1423
-     - 0.1423 mV
+     - 0.1421
+     - 0.1421 mV
      - 0.358 mV
      - tt sample 1
+     - transistors, core extracted
+   * - dark_offset
+     - reported
+     - 0.0196 to 0.2424
+     - 0.0142 to 0.347 mV
+     - 
+     - 40 runs
+     - transistors, core extracted
+   * - dark_offset_sigma
+     - reported (sigma)
+     - 0.13321
+     - 0.10792 to 0.20798 mV
+     - 
+     - 5 corners
+     - transistors, core extracted
+   * - column_gain
+     - reported
+     - 4.0039 to 4.0138
+     - 4.0029 to 4.0167
+     - 
+     - 40 runs
+     - transistors, core extracted
+   * - column_gain_sigma
+     - reported (sigma)
+     - 0.0033112
+     - 0.0029716 to 0.0045106
+     - 
+     - 5 corners
      - transistors, core extracted
    * - gain_dc_low_cm
      - at least 80 dB
@@ -350,9 +393,16 @@ nothing.
      - transistors, core extracted
    * - gain_dc_swing_low
      - at least 80 dB
-     - 109.2
+     - 109.21
      - 103.5 dB
      - 23.5 dB
+     - ff_hot
+     - transistors, core extracted
+   * - readout_inl
+     - at most 0.1 %
+     - 0.0001404
+     - 0.0002732 %
+     - 0.0997 %
      - ff_hot
      - transistors, core extracted
    * - trim_step_mismatch
@@ -402,8 +452,10 @@ Notes on the table:
 
 - offset_cal and cal_time run 8 mismatch seeds at each corner. offset_cal_line_steps
   adds a 0.5 V pixel-line and a 0.25 V reference-line step during the search.
-- The pre-trim offset sigma was 0.785 to 0.796 mV and the post-trim sigma 0.081 to
-  0.110 mV at the five corners (8 samples each, reported only).
+- dark_offset is the dark level after calibration referred to pix - ref, and
+  column_gain the gain from the dark to the full-scale level, both read after the
+  final read of each calibration deck (section "Gain and dark level").
+- readout_inl comes from the stage alone (section "Readout transfer").
 - noise is an estimate from .noise plus kT/C, referred to the input, 1 kHz to 1 GHz.
 - gain_dc reads the OTA at the balanced point with its outputs loaded by the bench's
   1 GOhm bleed paths, so it is lower than the unloaded figures at the swing ends.
@@ -564,7 +616,8 @@ meas/transfer.py refuses a record in which it exceeds 200 uV. Design notes,
 .. figure:: transfer.png
 
    Readout transfer at tt and ff_hot with the end-point lines, and the INL of each
-   level (doc/plot_transfer.py).
+   level, from the CI run of a3171ac (INL 1.40e-4 and 2.73e-4 %, the same as the
+   runs of ecd4430 in the table above; doc/plot_transfer.py).
 
 Gain and dark level
 -------------------
@@ -733,8 +786,9 @@ Curves
 ------
 
 Each curve is drawn by a committed script in doc/ from the run folders of the CI
-run of 72b141c, from the transistors with the core extracted, except the yield and
-the modelled search, which come from the model runs of the yield table.
+run of a3171ac, from the transistors with the core extracted, except the yield and
+the modelled search, which come from the model runs of the yield table (commit
+72b141c). The readout transfer with its INL is in section "Readout transfer".
 
 .. figure:: readout.png
 
@@ -769,7 +823,7 @@ Layout
 ------
 
 The analog core is drawn in Magic Tcl from the kit's device generators. Each cell
-had zero DRC errors and an LVS match in the CI run of 72b141c, and the column
+had zero DRC errors and an LVS match in the CI run of a3171ac, and the column
 benches simulate the extractions of the ota, the cmfb and the capacitor array.
 
 .. list-table::
@@ -815,13 +869,23 @@ and doc/trim_dac_layout.png.
 Open items
 ----------
 
-- The stretch row of the offset (0.2 mV) is missed in 3 of 40 calibrations, worst
-  0.2503 mV at ss_cold. Half a trim step alone is 0.19 to 0.22 mV.
+signoff/pending lists what is not met or not built, and CI prints it:
+
+- The stretch row of the offset (0.2 mV) is missed in 2 of 40 calibrations of the CI
+  run of a3171ac, worst 0.25 mV at ss_cold. Half a trim step alone is 0.19 to
+  0.22 mV.
+- The second gain setting and the sixteen columns on one bias line, the
+  specification's later work, are not built yet.
+
+Two limits of the verification stand beside them:
+
 - The column benches simulate bias and trim_dac from their schematics, because
   their extractions made a calibration run 41 % slower with the same figures at tt
   (design notes, "Drawn bias and trim DAC in the column benches").
-  signoff/ota.toml judges the OTA's gain on all four extractions.
-- ngspice 45 stopped about one logic-driven run in thirty with a time step too small
-  on earlier versions of these decks. Every run of the CI run of 72b141c ran
-  through, and the cause is not found (design notes, "Time points of the
-  logic-driven benches").
+  signoff/ota.toml judges the OTA's gain on all four extractions. The trim DAC's
+  schematic has lost its wire loads to the layout, and its drain nodes are where a
+  calibration or readout deck at reltol 1e-3 still stopped, so those decks run at
+  5e-4 (design notes, "Tolerances after the clock-path fix").
+- The cause of the earlier "timestep too small" stops is found and fixed in the
+  cells (design notes, "Newton runaway in the clock path"). Every run of CI and of
+  the campaigns in the README ran through.

@@ -79,14 +79,23 @@ def main():
         print("   * - " + "\n     - ".join(header))
     for name in CONFIGS:
         for row in specs(name):
-            if "statistic" in row:
-                continue
             bench = row["figure"].split(".")[0]
             found = values.get((name, row["name"]))
             unit = row.get("unit", "")
-            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            limited = "min" in row or "max" in row
+            label = row["name"] + (" (stretch)" if row.get("stretch") and limited else "")
             if not found:
                 cells = [label, limit_text(row), "", "not measured", "", "", ""]
+            elif not limited:
+                # reported rows: the spread over every corner and sample
+                low, high = min(v for _, v in found), max(v for _, v in found)
+                typical = [v for where, v in found if where.split()[0].rstrip(",") == "tt"]
+                spread = f"{typical[0]:.5g}" if len(typical) == 1 else (
+                    f"{min(typical):.5g} to {max(typical):.5g}" if typical else "")
+                what = row.get("statistic", "")
+                cells = [label, "reported" + (f" ({what})" if what else ""), spread,
+                         f"{low:.5g} to {high:.5g} {unit}".strip(), "",
+                         f"{len(found)} " + ("corners" if what else "runs"), SOURCES.get(bench, COLUMN)]
             else:
                 typical = [item for item in found if item[0].split()[0] == "tt"]
                 where, value, gap = worst(row, found)

@@ -25,7 +25,7 @@ ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-72b141c with an empty HOME, 2026-12-25, which ended green in 25 minutes. All three
+a3171ac with an empty HOME, 2026-12-26, which ended green in 26 minutes. All three
 configurations ended SIGNOFF PASS: signoff/ota.toml (the OTA's gain on the
 extractions of the ota, cmfb, bias and trim_dac cells), signoff/capbank.toml (the
 capacitor array's ratio on its extraction) and signoff/reeva.toml (every row of
@@ -39,38 +39,45 @@ schematic", because some cells of each bench have no layout; the source column
 below says what ran. The model row compares the model with the extracted
 transistors of the same run. Worst is over every corner that the row names, and
 over the mismatch samples of a corner where the row has samples; the margin is
-the distance to the limit. The table was printed by `python3 doc/datasheet_rows.py
---markdown build/signoff` from that run's folders.
+the distance to the limit. Reported rows give their spread. The table was printed
+by `python3 doc/datasheet_rows.py --markdown build/signoff` from that run's folders.
 
 | row | limit | tt | worst | margin | where | source |
 |---|---|---|---|---|---|---|
-| offset_cal | at most 0.5 mV | 0.1423 | 0.2503 mV | 0.25 mV | ss_cold sample 5 | transistors, core extracted |
-| cal_time | at most 12 us | 11.552 | 11.552 us | 0.448 us | ss_cold sample 5 | transistors, core extracted |
+| offset_cal | at most 0.5 mV | 0.1421 | 0.25 mV | 0.25 mV | ss_cold sample 5 | transistors, core extracted |
+| cal_time | at most 12 us | 11.552 | 11.552 us | 0.448 us | ss_cold sample 2 | transistors, core extracted |
 | trim_range | at least 10 mV | 12.701 | 11.677 mV | 1.68 mV | ff_cold | transistors, core extracted |
 | trim_step | at most 0.6 mV | 0.4112 | 0.4467 mV | 0.153 mV | ss_hot | transistors, core extracted |
 | gain_dc | at least 80 dB | 106.61 | 103.21 dB | 23.2 dB | ss_hot | transistors, core extracted |
 | pm_loop | at least 60 deg | 100.25 | 98.82 deg | 38.8 deg | ff_hot | transistors, core extracted |
-| doublet | at most 0.01 % | 8.731e-05 | 0.0001138 % | 0.00989 % | ff_hot | transistors, core extracted |
-| settle | at most 500 ns | 327.4 | 376.75 ns | 123 ns | ss_hot | transistors, core extracted |
+| doublet | at most 0.01 % | 8.709e-05 | 0.0001141 % | 0.00989 % | ff_hot | transistors, core extracted |
+| settle | at most 500 ns | 327.61 | 377.05 ns | 123 ns | ss_hot | transistors, core extracted |
 | noise | at most 250 uV rms | 125.26 | 144.57 uV rms | 105 uV rms | ff_hot | transistors, core extracted |
-| power | at most 0.7 mW | 0.44362 | 0.44362 mW | 0.256 mW | tt | transistors, core extracted |
+| power | at most 0.7 mW | 0.44439 | 0.44439 mW | 0.256 mW | tt | transistors, core extracted |
 | gain_dc_stretch (stretch) | at least 95 dB | 106.61 | 103.21 dB | 8.21 dB | ss_hot | transistors, core extracted |
-| offset_cal_stretch (stretch) | at most 0.2 mV | 0.1423 | 0.2503 mV | -0.0503 mV | ss_cold sample 5 | transistors, core extracted |
+| offset_cal_stretch (stretch) | at most 0.2 mV | 0.1421 | 0.25 mV | -0.05 mV | ss_cold sample 5 | transistors, core extracted |
+| offset_pre_sigma | reported (sigma) | 0.79113 | 0.78447 to 0.79631 mV |  | 5 corners | transistors, core extracted |
+| offset_post_sigma | reported (sigma) | 0.091279 | 0.081226 to 0.11122 mV |  | 5 corners | transistors, core extracted |
 | func_typ | at least 3.96, at most 4.04 | 4.0097 | 4.0097 | 0.0303 | tt | transistors, core extracted |
 | func_corners | at least 3.96, at most 4.04 | 4.0097 | 4.0107 | 0.0293 | ff_cold | transistors, core extracted |
 | cm_loop | at least 45 deg | 87.74 | 87.21 deg | 42.2 deg | ss_cold | transistors, core extracted |
 | boost_loops | at least 45 deg | 62.14 | 58.88 deg | 13.9 deg | ff_cold | transistors, core extracted |
-| startup | at most 10 us | 6.712 | 7.914 us | 2.09 us | ss_cold | transistors, core extracted |
-| model_gain | at most 0.05 % | 0.0013928 | 0.0020077 % | 0.048 % | ss_hot | model against the extracted transistors |
+| startup | at most 10 us | 6.911 | 8.114 us | 1.89 us | ss_cold | transistors, core extracted |
+| model_gain | at most 0.05 % | 0.0013872 | 0.0020135 % | 0.048 % | ss_hot | model against the extracted transistors |
 | logic_bench | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus |
 | logic_reset | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus |
 | logic_setup | at least 0 ns | 78.792 | 78.792 ns | 78.8 ns | tt | routed logic, stock flow |
 | logic_hold | at least 0 ns | 0.1238 | 0.1238 ns | 0.124 ns | tt | routed logic, stock flow |
 | logic_route | at most 0 | 0 | 0 | 0 | tt | routed logic, stock flow |
-| offset_cal_line_steps | at most 0.5 mV | 0.1423 | 0.1423 mV | 0.358 mV | tt sample 1 | transistors, core extracted |
+| offset_cal_line_steps | at most 0.5 mV | 0.1421 | 0.1421 mV | 0.358 mV | tt sample 1 | transistors, core extracted |
+| dark_offset | reported | 0.0196 to 0.2424 | 0.0142 to 0.347 mV |  | 40 runs | transistors, core extracted |
+| dark_offset_sigma | reported (sigma) | 0.13321 | 0.10792 to 0.20798 mV |  | 5 corners | transistors, core extracted |
+| column_gain | reported | 4.0039 to 4.0138 | 4.0029 to 4.0167 |  | 40 runs | transistors, core extracted |
+| column_gain_sigma | reported (sigma) | 0.0033112 | 0.0029716 to 0.0045106 |  | 5 corners | transistors, core extracted |
 | gain_dc_low_cm | at least 80 dB | 107.48 | 104.81 dB | 24.8 dB | ss_hot | transistors, core extracted |
 | gain_dc_swing_high | at least 80 dB | 109.2 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
-| gain_dc_swing_low | at least 80 dB | 109.2 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
+| gain_dc_swing_low | at least 80 dB | 109.21 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
+| readout_inl | at most 0.1 % | 0.0001404 | 0.0002732 % | 0.0997 % | ff_hot | transistors, core extracted |
 | trim_step_mismatch | at most 0.6 mV |  | 0.4462 mV | 0.154 mV | ss_hot sample 2 | transistors, core extracted |
 | trim_range_mismatch | at least 10 mV |  | 11.299 mV | 1.3 mV | ff_cold sample 1 | transistors, core extracted |
 | latchup_tie | at most 20 um | 16.071 | 16.071 um | 3.93 um | tt | drawn layouts |
@@ -78,16 +85,19 @@ the distance to the limit. The table was printed by `python3 doc/datasheet_rows.
 | ota_gain_dc | at least 80 dB | 106.61 | 103.23 dB | 23.2 dB | ss_hot | transistors, all four cells extracted |
 | capbank_ratio | at most 0.1 % | 0.00010771 | 0.00011954 % | 0.0999 % | ff_cold | extracted array |
 
-All 40 calibrations and both line-step runs ran through. The stretch row of the
-offset (0.2 mV) is missed in 3 of 40 runs (0.2503 mV at ss_cold sample 5, 0.2395 mV
-at ff_hot and 0.2246 mV at ss_hot); the rounding residual alone is half a trim step,
-0.19 to 0.22 mV. The pre-trim sigma was 0.785 to 0.796 mV at the five corners and the
-post-trim sigma 0.081 to 0.110 mV (8 samples each, reported rows). The noise row is
-an estimate from .noise plus kT/C, as the specification asks. The four planted
-faults were each caught: the undersized trim MSB by trim_step (a reversed step of
--6.67 mV), the wire load tied to outn by model_gain (1.0014 % at ss_hot), the
-dropped half step by logic_bench (315 failures) and the layout short of xl to the
-tail by LVS of the ota.
+All 40 calibrations, both line-step runs and every other run ran through. The
+stretch row of the offset (0.2 mV) is missed in 2 of 40 runs (0.25 mV at ss_cold
+sample 5 and 0.2243 mV at ss_hot sample 5); the rounding residual alone is half a
+trim step, 0.19 to 0.22 mV. The noise row is an estimate from .noise plus kT/C, as
+the specification asks. The dark level after calibration, referred to pix - ref,
+spread from 0.014 to 0.347 mV in magnitude over the 40 calibrations (sigma 0.108 to
+0.208 mV at the five corners), and the column gain from 4.0029 to 4.0167 (sigma
+0.0030 to 0.0045). The start-up time moved from 7.914 to 8.114 us at ss_cold with the
+new clkgen and latch (design notes, "Tolerances after the clock-path fix"). The
+four planted faults were each caught: the undersized trim MSB by trim_step (a
+reversed step of -6.67 mV), the wire load tied to outn by model_gain (0.9994 to
+1.0014 %), the dropped half step by logic_bench (315 failures) and the layout short
+of xl to the tail by LVS of the ota.
 
 The drawn cells, each with zero DRC errors and an LVS match in the same run
 (signoff/ota.toml for the first four, signoff/capbank.toml for the capacitor
@@ -114,7 +124,9 @@ The datasheet (doc/datasheet.rst) gives the same rows with their curves, drawn b
 the committed scripts in doc/ from the run folders of the same run: the readout
 (doc/readout.png), the settling at ss_hot (doc/settle.png), the loop gains at
 ff_cold (doc/loop_gain.png), one calibration at tt (doc/cal_transistors.png), the
-modelled yield (doc/cal_yield.png) and the layouts.
+readout transfer and its INL at tt and ff_hot (doc/transfer.png), and the layouts.
+The modelled yield (doc/cal_yield.png) comes from the model runs of the yield table
+below.
 
 The output follows vod = Gd (pix - ref) + Gcm (pix + ref) / 2. The readout moves
 the pixel line 0.5 V and the reference line 0.25 V, so its gain is Gd + 1.5 Gcm,
@@ -158,25 +170,32 @@ synchroniser at the fast corner. The planted fault
 tests/faults/half_step_dropped.patch gave 315 failures of the logic bench (signoff
 sim on a patched copy of 7cd435d, and the faults check of the CI run of 72b141c).
 
-### Mismatch run
+### Robustness
 
-`make mc` (the cal bench at 30 fixed seeds at tt, extracted core, commit 33030fc,
-whose pre-trim read was two clocks shorter than now, 2026-12-25, 85 CPU minutes
-on 8 cores) gave 29 values and lost sample 13 to a time
-step too small in ngspice (design notes, "Time points of the logic-driven
-benches"), so the run ended unmeasured. Over the 29
-samples the offset after calibration was at most 0.237 mV in magnitude (sample 7,
-limit 0.5), with a mean of 0.002 mV and a sigma of 0.134 mV; 4 of 29 were over the
-0.2 mV stretch. The pre-trim offset had a sigma of 1.12 mV, and every calibration
-was done 11.552 us after reset release.
+The logic-driven and start-up decks used to lose about one run in thirty to
+"timestep too small" with every node NaN. The cause is found: at a clock edge
+Newton failed inside one step, the retry started from the failed iterate, and
+PSP103, which the kit compiles without voltage limiting, ran away through nodes
+that sat between two series devices that were both off. clkgen's gates, the latch's
+SR pair and the stage's run gate now leave no such node, and their inner nodes carry
+their estimated wire (design notes, "Newton runaway in the clock path", which shows
+each kept failing deck stopping before the fix and running through after it, with
+the counts of the newton-check diagnostic).
 
-On the present decks (ota and cmfb extracted, commit ce6f187) we ran the same 30
-seeds at tt with vntol at 1e-5 added to the calibration deck, a side setting that
-is not committed (2026-12-25, 73 CPU minutes). It lost sample 2 to a time step too
-small. Over the other 29 samples the offset after calibration was at most 0.187 mV
-in magnitude (sample 15), with a mean of -0.042 mV and a sigma of 0.101 mV, and
-none was over the stretch. The pre-trim offset had a sigma of 1.09 mV, and every
-calibration was done 11.552 us after reset release.
+These campaigns ran outside CI on commit 236bfbb (the decks of the CI run below),
+2026-12-26, transistors with the core extracted, every run through:
+
+| command | runs | offset after calibration | pre-trim sigma | post-trim sigma | dark level at the pixel | gain | CPU |
+|---|---|---|---|---|---|---|---|
+| `make mc` (cal, 30 seeds at tt) | 30 of 30 | at most 0.2663 mV (sample 9), mean -0.012 mV, 2 over 0.2 mV | 1.109 mV | 0.117 mV | -0.347 to +0.427 mV, sigma 0.188 mV | 4.0036 to 4.0163 | 88.5 min |
+| `signoff sim signoff/reeva.toml cal --corner ss_hot --samples 30` | 30 of 30 | at most 0.2993 mV (sample 24), mean -0.027 mV, 4 over 0.2 mV | 1.108 mV | 0.120 mV | -0.391 to +0.492 mV, sigma 0.200 mV | 4.0027 to 4.0152 | 87.0 min |
+| `signoff sim signoff/reeva.toml readout --corner tt --samples 8 --seed 3` | 8 of 8 and the run without mismatch | | | | output -0.76 to +1.07 mV | 4.0033 to 4.0130 | 26.4 min |
+
+Every calibration was done 11.552 us after reset release. The CPU column is user
+time of the whole command, three runs at a time for each campaign. The same seeds at
+reltol 1e-3 lost ss_hot sample 14 and readout sample 30005 (design notes,
+"Tolerances after the clock-path fix"), so the calibration and readout decks stay at
+reltol 5e-4.
 
 ### Model
 
@@ -252,53 +271,57 @@ check caught it at every corner, 0.9994 to 1.0014 %.
 
 ### CPU
 
-The CI run of 72b141c above took 25 minutes on 8 cores, and `make test` took
-176.7 CPU minutes (10,570 s user and 29 s system) as `.ci/run` prints it, about 88
-minutes on a 2-core machine, within the budget of 200. The run of d547b91 before it,
-with the stab bench broken and the swing ends falling back to the transient, took
-178.9. A last CI run of 1451757, which changed only documents after 72b141c, was
-green with all three configurations at SIGNOFF PASS and the same figures, in 26
-minutes and 184.6 CPU minutes (11,050 s user and 29 s system), and one of 9619091
-(documents, plot scripts and schematic text only) gave the same again in 27 minutes
-and 190.9 CPU minutes (11,426 s user and 30 s system), about 96 minutes on a 2-core
-machine. Earlier runs on the decks before the capacitor array was drawn took 169.1 to
-191.7 CPU minutes with identical rows (ce6f187, c96dba7, 0fcf42b, 30edccf), so
-identical runs on this machine spread by about 13 %. The model bench, its fault,
-the capacitor array's configuration and the flow added about 7 minutes, and the
-swing ends' new operating point saved about 5. The extractions of bias and
-trim_dac would add about 45 minutes, which is why the column benches keep those two
-on their schematics. The table gives the wall minutes of each bench's runs in the
-72b141c run, each one ngspice thread (the flow one OpenROAD thread), summed from
-the run folders by `python3 doc/run_times.py build/signoff`; it includes the
-planted faults' runs.
+The CI run of a3171ac above took 26 minutes on 8 cores, and `make test` took 186.6
+CPU minutes (11,148 s user and 50 s system) as `.ci/run` prints it, about 93 minutes
+on a 2-core machine. That is within the budget of 200 CPU minutes but not within
+the target of 150 that the next pieces of work (the second gain and the sixteen
+columns) need. The CI runs of the decks before the clock-path fix took 176.7 to
+190.9 CPU minutes (72b141c, 1451757, 9619091), and identical runs on this machine
+spread by about 13 %.
+
+Against the run of 72b141c the trim bench saves 8.1 minutes, the start-up bench 4.0
+and the settling bench 0.9, from the looser tolerances that the fix allows (design
+notes, "Tolerances after the clock-path fix"). The calibration decks gained a dark
+and a full-scale readout after the final read, 2.65 us and about 15 % of each run,
+for the dark level and the column gain over mismatch, so the 40 calibrations went
+from 106.3 to 124.5 minutes. The calibration and readout decks keep reltol 5e-4 with
+a 5 ns step: at reltol 1e-3, which cut the work of a calibration by 19 %, one of 30
+mismatch samples at ss_hot and one of 8 readouts still stopped, from the trim DAC's
+drain nodes, which its schematic models without their wire. The readout bench
+moved from reltol 1e-3 to 5e-4 for that reason and costs 3.8 minutes more. The
+table gives the wall minutes of each bench's runs in the a3171ac run, each one
+ngspice thread (the flow one OpenROAD thread), summed from the run folders by
+`python3 doc/run_times.py build/signoff`; it includes the planted faults' runs.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
 | capbank | capbank | 5 | 0.0 |
 | ota | ota_gain | 5 | 0.5 |
-| reeva | cal | 40 | 106.3 |
-| reeva | cal_step | 2 | 5.4 |
+| reeva | cal | 40 | 124.5 |
+| reeva | cal_step | 2 | 5.9 |
 | reeva | flow | 1 | 1.1 |
-| reeva | gain | 5 | 1.3 |
-| reeva | gain_swing | 5 | 1.6 |
+| reeva | gain | 5 | 1.2 |
+| reeva | gain_swing | 5 | 1.5 |
 | reeva | logic | 2 | 0.0 |
-| reeva | model | 10 | 5.8 |
-| reeva | noise | 5 | 2.4 |
-| reeva | power | 1 | 0.8 |
-| reeva | readout | 5 | 12.4 |
-| reeva | reset | 1 | 0.1 |
+| reeva | model | 10 | 6.1 |
+| reeva | noise | 5 | 2.5 |
+| reeva | power | 1 | 0.7 |
+| reeva | readout | 5 | 16.2 |
+| reeva | reset | 1 | 0.0 |
 | reeva | rules | 1 | 0.1 |
-| reeva | settle | 5 | 4.6 |
-| reeva | stab | 5 | 2.8 |
-| reeva | startup | 5 | 14.0 |
-| reeva | trim | 14 | 16.5 |
-| all | | 117 | 175.7 |
+| reeva | settle | 5 | 3.7 |
+| reeva | stab | 5 | 2.6 |
+| reeva | startup | 5 | 10.0 |
+| reeva | transfer | 2 | 0.3 |
+| reeva | trim | 14 | 8.4 |
+| all | | 119 | 185.4 |
 
 On the clean clone of 72b141c after its CI run, `make layout` reported zero DRC
 errors and an LVS match for all five drawn cells (ota 49 devices, cmfb 20, bias 80,
 trim_dac 24, capbank 28), and `make pex CORNER=tt` extracted them and reran gain,
 settle, trim, noise and stab at tt in 3.4 CPU minutes, with every row that those
-benches feed met and the same figures as the CI run.
+benches feed met and the same figures as the CI run. Both targets now write their
+run folders under build/layout-check and build/pex. @LAYOUTCHECK@
 
 ## Commands
 
