@@ -316,12 +316,12 @@ ngspice thread (the flow one OpenROAD thread), summed from the run folders by
 | reeva | trim | 14 | 8.4 |
 | all | | 119 | 185.4 |
 
-On the clean clone of 72b141c after its CI run, `make layout` reported zero DRC
+On the clean clone of a3171ac after its CI run, `make layout` reported zero DRC
 errors and an LVS match for all five drawn cells (ota 49 devices, cmfb 20, bias 80,
-trim_dac 24, capbank 28), and `make pex CORNER=tt` extracted them and reran gain,
-settle, trim, noise and stab at tt in 3.4 CPU minutes, with every row that those
-benches feed met and the same figures as the CI run. Both targets now write their
-run folders under build/layout-check and build/pex. @LAYOUTCHECK@
+trim_dac 24, capbank 28) in build/layout-check, and `make pex CORNER=tt` extracted
+them and reran gain, settle, trim, noise and stab at tt in 2.5 CPU minutes in
+build/pex, with every row that those benches feed met and the same figures as the
+CI run. Neither touched the CI run's folders in build/signoff.
 
 ## Commands
 
