@@ -141,9 +141,9 @@ model's.
 
 ### Logic
 
-The logic rows come from the CI run of 72b141c above (the same figures as `signoff
-sim signoff/reeva.toml logic reset flow --corner tt` on commit 7cd435d, one bench
-at a time on one core). None of them depends on an analog corner. The flow times both of the standard cells' corners with a 5 % derate
+The logic rows come from the CI run of a3171ac above (the same figures as the CI
+run of 72b141c and as `signoff sim signoff/reeva.toml logic reset flow --corner tt`
+on commit 7cd435d, one bench at a time on one core). None of them depends on an analog corner. The flow times both of the standard cells' corners with a 5 % derate
 on the parasitics that it extracts from its own routing.
 
 | row | figure | value | limit | CPU |
