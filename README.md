@@ -182,7 +182,7 @@ their estimated wire (design notes, "Newton runaway in the clock path", which sh
 each kept failing deck stopping before the fix and running through after it, with
 the counts of the newton-check diagnostic).
 
-These campaigns ran outside CI on commit 236bfbb (the decks of the CI run below),
+These campaigns ran outside CI on commit 236bfbb (the same decks as the CI run above),
 2026-12-26, transistors with the core extracted, every run through:
 
 | command | runs | offset after calibration | pre-trim sigma | post-trim sigma | dark level at the pixel | gain | CPU |
