@@ -1,7 +1,6 @@
 * Calibration sequence of the cal and cal_step benches: a pre-trim read at code 0
-* under reset, the calibration through the logic, a read at the final code, then
-* one readout. The including deck drives the floating diffusions fd and fdr, and
-* steps them at 18.85 us for the readout's full-scale level.
+* under reset, the calibration through the logic, and a read at the final code.
+* The including deck drives the floating diffusions fd and fdr.
 
 * SUPPLIES AND REFERENCE
 Vdda vdda 0 {vdd}
@@ -14,17 +13,11 @@ Iref vdda iref 10u
 * clocks after the pre-trim read, and the first integration starts two clocks
 * later, when the common mode is back at vocm. Every control edge sits 50 ns from
 * a clock edge, away from the bridges' delays.
-* The readout after the final read samples for five clocks, not the eight that the
-* interface asks after a read, to save CPU. The output common mode is then still
-* about 80 mV below vocm at tt, which against eight clocks moved the dark level by
-* 1 uV and the gain by 6e-5 (design notes, "Dark level and gain over mismatch").
-* S1 and S3 open at 18.2 us, the dark level is read 0.4 us later and the lines
-* step at 18.85 us, 0.6 us before the full-scale read.
 Vclk clk_src 0 PULSE(0 {vddd} 0 1n 1n 99n 200n)
 Rclk clk_src clk 50
 Vrstn rstn 0 PWL(0 0 3.25u 0 3.251u {vddd})
-Vcolrst colrst 0 PWL(0 0 17.05u 0 17.051u {vddd} 18.05u {vddd} 18.051u 0)
-Vread readreq 0 PWL(0 {vddd} 1.95u {vddd} 1.951u 0 15.05u 0 15.051u {vddd} 17.05u {vddd} 17.051u 0)
+Vcolrst colrst 0 0
+Vread readreq 0 PWL(0 {vddd} 1.95u {vddd} 1.951u 0 15.05u 0 15.051u {vddd})
 
 * PIXEL AND REFERENCE LINES
 Vpix vpix 0 {vdd}
@@ -54,18 +47,16 @@ set num_threads=1
 * (design notes, "Newton runaway in the clock path").
 set xtrtol=7
 option reltol=5e-4
-save outp outn pix ref xcol.vocm caldone u5 u4 u3 u2 u1 u0
-tran 5n 19.65u
+save outp outn caldone u5 u4 u3 u2 u1 u0
+tran 5n 17u
 meas tran tdone when v(caldone)=0.6 rise=1
 let t_cal_us = (tdone - 3.251u)*1e6
 let code = 32*(v(u5)[length(time)-1] gt 0.6) + 16*(v(u4)[length(time)-1] gt 0.6) + 8*(v(u3)[length(time)-1] gt 0.6) + 4*(v(u2)[length(time)-1] gt 0.6) + 2*(v(u1)[length(time)-1] gt 0.6) + (v(u0)[length(time)-1] gt 0.6) - 32
 print t_cal_us code
 
-* offsets and the readout's levels are read by meas/offset.py
+* offsets are read by meas/offset.py
 let vod = v(outp) - v(outn)
-let vid = v(pix) - v(ref)
-let cm_err = (v(outp) + v(outn))/2 - v(xcol.vocm)
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat vod vid cm_err
+wrdata cal.dat vod
 .endc

@@ -7,12 +7,9 @@ Reeva calibration with line steps: the pixel line falls during one trial, the re
 * The pixel line falls 0.5 V at the floating diffusion in the middle of the bit-4
 * integration and the reference line 0.25 V in the middle of the bit-2 integration,
 * each 50 ns from a clock edge with a 10 ns edge. The interface asks for static lines
-* during calibration; this bench shows what a step does there. Both return to 2.6 V
-* at 17.35 us, with S1 closed for the readout's reset, and then step as in the cal
-* bench. A rising step in the amplify phase would lift the input nodes above the
-* input window.
-Vfd fd 0 PWL(0 2.6 6.15u 2.6 6.16u 2.1 17.35u 2.1 17.36u 2.6 18.85u 2.6 18.86u 2.012)
-Vfdr fdr 0 PWL(0 2.6 9.75u 2.6 9.76u 2.35 17.35u 2.35 17.36u 2.6 18.85u 2.6 18.86u 2.306)
+* during calibration; this bench shows what a step does there.
+Vfd fd 0 PWL(0 2.6 6.15u 2.6 6.16u 2.1)
+Vfdr fdr 0 PWL(0 2.6 9.75u 2.6 9.76u 2.35)
 
 .include cal_sequence.sp
 .end

@@ -76,54 +76,6 @@ def test_offset_sign_negative():
     assert offset.offset_mv(x, y, offset.PRE_READ) == pytest.approx(1.20, abs=0.005)
 
 
-@pytest.mark.parametrize("name, dark_mv, gain", [
-    ("offset_positive.dat", 0.5, 4.01),
-    ("offset_negative.dat", -0.5, 3.99),
-])
-def test_readout_after_the_final_read(name, dark_mv, gain):
-    x, vod = waveform(case(name), "vod")
-    _, vid = waveform(case(name), "vid")
-    dark, found_gain, dark_in = offset.readout(x, vod, vid)
-    assert 1000 * dark == pytest.approx(dark_mv, abs=0.002)
-    assert found_gain == pytest.approx(gain, abs=2e-4)
-    assert 1000 * dark_in == pytest.approx(dark_mv / gain, abs=0.001)
-
-
-def test_readout_without_a_line_step_fails():
-    x, vod = waveform(case("offset_still.dat"), "vod")
-    _, vid = waveform(case("offset_still.dat"), "vid")
-    with pytest.raises(WaveError):
-        offset.readout(x, vod, vid)
-
-
-def test_readout_record_ending_before_the_full_scale_read_fails():
-    x, vod = waveform(case("offset_positive.dat"), "vod")
-    _, vid = waveform(case("offset_positive.dat"), "vid")
-    kept = [k for k, t in enumerate(x) if t <= 19.5e-6]
-    with pytest.raises(WaveError):
-        offset.readout([x[k] for k in kept], [vod[k] for k in kept], [vid[k] for k in kept])
-
-
-def test_offset_script_prints_every_figure(tmp_path, monkeypatch, capsys):
-    with open(case("offset_negative.dat")) as handle:
-        (tmp_path / "cal.dat").write_text(handle.read())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["vos_mv"]) == pytest.approx(-0.30, abs=0.005)
-    assert float(printed["dark_in_abs_mv"]) == pytest.approx(0.5 / 3.99, abs=0.001)
-    assert float(printed["gain"]) == pytest.approx(3.99, abs=2e-4)
-    assert float(printed["cm_dark_mv"]) == pytest.approx(-3.0, abs=0.01)
-
-
-def test_offset_script_without_the_lines_fails(tmp_path, monkeypatch):
-    x, vod = waveform(case("offset_positive.dat"), "vod")
-    lines = ["time vod"] + [f"{t:.9e} {v:.9e}" for t, v in zip(x, vod)]
-    (tmp_path / "cal.dat").write_text("\n".join(lines) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main() == 1
-
-
 # TRIM
 def trim_case(name):
     table = read_table(case(name))

@@ -32,31 +32,19 @@ def first_order_step(before, after, tau, step_at, start=3.0e-6, stop=28.4e-6, sl
     return rows
 
 
-def read_offset(pre_mv, post_mv, dark_mv, gain, line_step_v, dt=10e-9):
-    """Differential output, line difference and output common-mode error of the
-    cal bench: each read settles from 20 mV towards the offset with a 100 ns time
-    constant; after the final read the outputs are shorted, then the readout
-    settles to its dark level and, after the lines' step, to the full-scale level,
-    each with a 50 ns time constant. The common mode sits 3 mV below vocm."""
+def read_offset(pre_mv, post_mv, dt=10e-9):
+    """Differential output of the cal bench: each read settles from 20 mV
+    towards the offset with a 100 ns time constant."""
     rows = []
-    full_mv = dark_mv + 1000 * gain * line_step_v
-    for index in range(round(19.65e-6 / dt) + 1):
+    for index in range(round(17.0e-6 / dt) + 1):
         t = index * dt
-        vid = 0.0
         if t < 2e-6:
             v = pre_mv + (20 - pre_mv) * math.exp(-t / 100e-9)
         elif t < 15.05e-6:
             v = 50.0
-        elif t < 17.2e-6:
-            v = post_mv + (20 - post_mv) * math.exp(-(t - 15.05e-6) / 100e-9)
-        elif t < 18.2e-6:
-            v = 0.0
-        elif t < 18.85e-6:
-            v = dark_mv + (5 - dark_mv) * math.exp(-(t - 18.2e-6) / 50e-9)
         else:
-            v = full_mv + (dark_mv - full_mv) * math.exp(-(t - 18.85e-6) / 50e-9)
-            vid = line_step_v * (1 - math.exp(-(t - 18.85e-6) / 20e-9))
-        rows.append((t, v / 1000, vid, -3e-3))
+            v = post_mv + (20 - post_mv) * math.exp(-(t - 15.05e-6) / 100e-9)
+        rows.append((t, v / 1000))
     return rows
 
 
@@ -185,16 +173,11 @@ def main(folder):
             v += 2e-3 * math.exp(-(t - 3.2e-6) / 1e-6)
         rows.append((t, v))
     write(folder, "step_doublet.dat", ["time", "vod"], rows)
+    # offset: +0.30 mV after calibration, -1.20 mV before
     write_text(folder, "op_good.txt", OP_GOOD)
     write_text(folder, "op_fallback.txt", OP_FALLBACK)
-    # offset: +0.30 mV after calibration, -1.20 mV before
-    # and the readout after it: dark +0.5 mV with a gain of 4.01 on a falling step,
-    # dark -0.5 mV with 3.99 on a rising one
-    columns = ["time", "vod", "vid", "cm_err"]
-    write(folder, "offset_positive.dat", columns, read_offset(-1.2, 0.3, 0.5, 4.01, -0.25))
-    write(folder, "offset_negative.dat", columns, read_offset(1.2, -0.3, -0.5, 3.99, 0.25))
-    # no line step in the readout
-    write(folder, "offset_still.dat", columns, read_offset(-1.2, 0.3, 0.5, 4.01, 0.0))
+    write(folder, "offset_positive.dat", ["time", "vod"], read_offset(-1.2, 0.3))
+    write(folder, "offset_negative.dat", ["time", "vod"], read_offset(1.2, -0.3))
     # trim: 0.42 mV steps; the smaller end and the wide step swap sides
     write(folder, "trim_low_end_small.dat", ["code", "vod"], trim_table(0.42, 11.0, 14.0, wide_step_at=20, wide_step_mv=0.55))
     write(folder, "trim_high_end_small.dat", ["code", "vod"], trim_table(0.42, 14.0, 11.0, wide_step_at=-20, wide_step_mv=0.57))
