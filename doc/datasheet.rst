@@ -147,7 +147,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and the project's own rows, from
-`.ci/run` on a clean clone of commit a3171ac, 2026-12-26, in which signoff/reeva.toml,
+`.ci/run` on a clean clone of commit caa309b, 2026-12-26, in which signoff/reeva.toml,
 signoff/ota.toml and signoff/capbank.toml all ended SIGNOFF PASS. It was printed
 by doc/datasheet_rows.py from that run's folders. The tt column gives the typical
 corner (for rows with mismatch samples, the worst tt sample), the worst column the
@@ -349,34 +349,6 @@ worst value, and their tt spread over the tt samples.
      - 0.358 mV
      - tt sample 1
      - transistors, core extracted
-   * - dark_offset
-     - reported
-     - 0.0196 to 0.2424
-     - 0.0142 to 0.347 mV
-     - 
-     - 40 runs
-     - transistors, core extracted
-   * - dark_offset_sigma
-     - reported (sigma)
-     - 0.13321
-     - 0.10792 to 0.20798 mV
-     - 
-     - 5 corners
-     - transistors, core extracted
-   * - column_gain
-     - reported
-     - 4.0039 to 4.0138
-     - 4.0029 to 4.0167
-     - 
-     - 40 runs
-     - transistors, core extracted
-   * - column_gain_sigma
-     - reported (sigma)
-     - 0.0033112
-     - 0.0029716 to 0.0045106
-     - 
-     - 5 corners
-     - transistors, core extracted
    * - gain_dc_low_cm
      - at least 80 dB
      - 107.48
@@ -452,10 +424,9 @@ Notes on the table:
 
 - offset_cal and cal_time run 8 mismatch seeds at each corner. offset_cal_line_steps
   adds a 0.5 V pixel-line and a 0.25 V reference-line step during the search.
-- dark_offset is the dark level after calibration referred to pix - ref, and
-  column_gain the gain from the dark to the full-scale level, both read after the
-  final read of each calibration deck (section "Gain and dark level").
 - readout_inl comes from the stage alone (section "Readout transfer").
+- The dark level after calibration and the column gain over mismatch are no rows of
+  CI. They come from the campaigns in section "Gain and dark level".
 - noise is an estimate from .noise plus kT/C, referred to the input, 1 kHz to 1 GHz.
 - gain_dc reads the OTA at the balanced point with its outputs loaded by the bench's
   1 GOhm bleed paths, so it is lower than the unloaded figures at the swing ends.
@@ -666,11 +637,16 @@ Referred to pix - ref it is 1.58 times the OTA's offset after calibration, so wi
 about 0.32 mV for the half step of 0.2 mV. The switches' charge injection and the
 change of offset between the read and amplify modes, which the calibration does not
 see, added at most 0.034 mV at the pixel in the runs below (design notes, "Dark
-level and gain over mismatch"). The cal bench reads both figures in one readout
-after its final read, over the 8 seeds of offset_cal at every corner, as the
-reported rows dark_offset, dark_offset_sigma, column_gain and column_gain_sigma.
-Two seeds at two corners (`signoff sim signoff/reeva.toml cal --corner CORNER
---samples 2 --seed 1`, commit c7bd6df, 2026-12-26, transistors, core extracted):
+level and gain over mismatch"). A readout after the final read of the cal deck gave both figures for each
+calibrated column. On the 30 seeds of `make mc` at tt and 30 seeds at ss_hot
+(commit 236bfbb, 2026-12-26, transistors, core extracted) the dark level at the
+pixel spread from -0.347 to +0.427 mV (sigma 0.188 mV) at tt and from -0.391 to
++0.492 mV (sigma 0.200 mV) at ss_hot, and the gain from 4.0036 to 4.0163 and from
+4.0027 to 4.0152 (sigma 0.0034 at both). That readout added about 15 % to each
+calibration and took CI past its CPU budget, so CI's calibration decks end at the
+final read and the two figures are no rows of CI (signoff/pending). Two seeds at
+two corners (`signoff sim signoff/reeva.toml cal --corner CORNER --samples 2 --seed
+1`, commit c7bd6df, 2026-12-26, transistors, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -786,7 +762,9 @@ Curves
 ------
 
 Each curve is drawn by a committed script in doc/ from the run folders of the CI
-run of a3171ac, from the transistors with the core extracted, except the yield and
+run of a3171ac (the decks of the table's run, whose cal decks then also read a dark
+and a full-scale level after the final read; the calibration plot ends at the final
+read), from the transistors with the core extracted, except the yield and
 the modelled search, which come from the model runs of the yield table (commit
 72b141c). The readout transfer with its INL is in section "Readout transfer".
 
@@ -823,7 +801,7 @@ Layout
 ------
 
 The analog core is drawn in Magic Tcl from the kit's device generators. Each cell
-had zero DRC errors and an LVS match in the CI run of a3171ac, and the column
+had zero DRC errors and an LVS match in the CI run of caa309b, and the column
 benches simulate the extractions of the ota, the cmfb and the capacitor array.
 
 .. list-table::
@@ -872,7 +850,7 @@ Open items
 signoff/pending lists what is not met or not built, and CI prints it:
 
 - The stretch row of the offset (0.2 mV) is missed in 2 of 40 calibrations of the CI
-  run of a3171ac, worst 0.25 mV at ss_cold. Half a trim step alone is 0.19 to
+  run of caa309b, worst 0.25 mV at ss_cold. Half a trim step alone is 0.19 to
   0.22 mV.
 - The second gain setting and the sixteen columns on one bias line, the
   specification's later work, are not built yet.

@@ -900,8 +900,11 @@ and +0.011 and -0.027 mV at ss_hot (+0.003 and -0.007 mV at the pixel). The read
 bench without mismatch, whose offset at its code is below 1 uV, read a dark level of
 -0.059 mV at the output (-0.015 mV at the pixel). So in these runs the part that the
 calibration cannot remove was at most 0.034 mV at the pixel, about a tenth of the
-part it leaves. Four runs make no statistic, and the 40 runs of CI will give the
-spread in the reported rows.
+part it leaves. Four runs make no statistic. The 30 seeds of `make mc` at tt and
+30 seeds at ss_hot on commit 236bfbb gave the spread (README, "Robustness"). The
+readout then left the calibration decks again, because it added about 15 % to
+each of CI's 40 calibrations, and CI took 208.6 CPU minutes in one of two identical
+runs.
 
 The gain's spread over seeds, 4.0070 to 4.0167 at tt, follows the seed and hardly
 the corner (4.0060 to 4.0158 at ss_hot), as a mismatch of Cs against Cf would.

@@ -329,11 +329,12 @@ verification, not of the circuit.
    * - 30
      - The dark level after calibration, as the sensor sees it, was no figure.
      - medium
-     - The cal decks read a dark and a full-scale level after the final read,
-       so each calibrated column gives its pixel-referred dark level and its
-       gain (design notes, "Dark level and gain over mismatch").
-     - Reported rows ``dark_offset``, ``dark_offset_sigma``, ``column_gain``
-       and ``column_gain_sigma`` on the 40 calibrations of CI
+     - A dark and a full-scale level read after the final read of the cal
+       deck give each calibrated column's pixel-referred dark level and gain
+       (design notes, "Dark level and gain over mismatch"). That readout took
+       CI past its CPU budget, so it runs only in the recorded campaigns.
+     - ``make mc`` and 30 seeds at ss_hot on commit 236bfbb (README,
+       "Robustness"); not yet CI rows, listed in signoff/pending
    * - 31
      - The missed offset stretch row stood only in the README and datasheet.
      - low

@@ -25,7 +25,7 @@ ngspice's d_cosim.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-a3171ac with an empty HOME, 2026-12-26, which ended green in 26 minutes. All three
+caa309b with an empty HOME, 2026-12-26, which ended green in 25 minutes. All three
 configurations ended SIGNOFF PASS: signoff/ota.toml (the OTA's gain on the
 extractions of the ota, cmfb, bias and trim_dac cells), signoff/capbank.toml (the
 capacitor array's ratio on its extraction) and signoff/reeva.toml (every row of
@@ -70,10 +70,6 @@ by `python3 doc/datasheet_rows.py --markdown build/signoff` from that run's fold
 | logic_hold | at least 0 ns | 0.1238 | 0.1238 ns | 0.124 ns | tt | routed logic, stock flow |
 | logic_route | at most 0 | 0 | 0 | 0 | tt | routed logic, stock flow |
 | offset_cal_line_steps | at most 0.5 mV | 0.1421 | 0.1421 mV | 0.358 mV | tt sample 1 | transistors, core extracted |
-| dark_offset | reported | 0.0196 to 0.2424 | 0.0142 to 0.347 mV |  | 40 runs | transistors, core extracted |
-| dark_offset_sigma | reported (sigma) | 0.13321 | 0.10792 to 0.20798 mV |  | 5 corners | transistors, core extracted |
-| column_gain | reported | 4.0039 to 4.0138 | 4.0029 to 4.0167 |  | 40 runs | transistors, core extracted |
-| column_gain_sigma | reported (sigma) | 0.0033112 | 0.0029716 to 0.0045106 |  | 5 corners | transistors, core extracted |
 | gain_dc_low_cm | at least 80 dB | 107.48 | 104.81 dB | 24.8 dB | ss_hot | transistors, core extracted |
 | gain_dc_swing_high | at least 80 dB | 109.2 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
 | gain_dc_swing_low | at least 80 dB | 109.21 | 103.5 dB | 23.5 dB | ff_hot | transistors, core extracted |
@@ -89,10 +85,9 @@ All 40 calibrations, both line-step runs and every other run ran through. The
 stretch row of the offset (0.2 mV) is missed in 2 of 40 runs (0.25 mV at ss_cold
 sample 5 and 0.2243 mV at ss_hot sample 5); the rounding residual alone is half a
 trim step, 0.19 to 0.22 mV. The noise row is an estimate from .noise plus kT/C, as
-the specification asks. The dark level after calibration, referred to pix - ref,
-spread from 0.014 to 0.347 mV in magnitude over the 40 calibrations (sigma 0.108 to
-0.208 mV at the five corners), and the column gain from 4.0029 to 4.0167 (sigma
-0.0030 to 0.0045). The start-up time moved from 7.914 to 8.114 us at ss_cold with the
+the specification asks. The dark level after calibration and the column gain over
+mismatch come from the campaigns below, not from CI (section "Robustness").
+The start-up time moved from 7.914 to 8.114 us at ss_cold with the
 new clkgen and latch (design notes, "Tolerances after the clock-path fix"). The
 four planted faults were each caught: the undersized trim MSB by trim_step (a
 reversed step of -6.67 mV), the wire load tied to outn by model_gain (0.9994 to
@@ -121,7 +116,8 @@ settle at tt on ec07458 with and without the array's layout entry), because the 
 lowers the feedback factor.
 
 The datasheet (doc/datasheet.rst) gives the same rows with their curves, drawn by
-the committed scripts in doc/ from the run folders of the same run: the readout
+the committed scripts in doc/ from the run folders of the CI run of a3171ac, whose
+decks are those of caa309b with a readout after the cal decks' final read: the readout
 (doc/readout.png), the settling at ss_hot (doc/settle.png), the loop gains at
 ff_cold (doc/loop_gain.png), one calibration at tt (doc/cal_transistors.png), the
 readout transfer and its INL at tt and ff_hot (doc/transfer.png), and the layouts.
@@ -141,7 +137,7 @@ model's.
 
 ### Logic
 
-The logic rows come from the CI run of a3171ac above (the same figures as the CI
+The logic rows come from the CI run of caa309b above (the same figures as the CI
 run of 72b141c and as `signoff sim signoff/reeva.toml logic reset flow --corner tt`
 on commit 7cd435d, one bench at a time on one core). None of them depends on an analog corner. The flow times both of the standard cells' corners with a 5 % derate
 on the parasitics that it extracts from its own routing.
@@ -182,8 +178,12 @@ their estimated wire (design notes, "Newton runaway in the clock path", which sh
 each kept failing deck stopping before the fix and running through after it, with
 the counts of the newton-check diagnostic).
 
-These campaigns ran outside CI on commit 236bfbb (the same decks as the CI run above),
-2026-12-26, transistors with the core extracted, every run through:
+These campaigns ran outside CI on commit 236bfbb, 2026-12-26, transistors with the
+core extracted, every run through. Its calibration decks had a dark and a
+full-scale readout after the final read, which gave the dark level and the column
+gain of each calibrated column. The decks of the CI run above are the same up to the
+end of the final read, and their readout was taken out for CPU (section "CPU").
+
 
 | command | runs | offset after calibration | pre-trim sigma | post-trim sigma | dark level at the pixel | gain | CPU |
 |---|---|---|---|---|---|---|---|
@@ -271,50 +271,52 @@ check caught it at every corner, 0.9994 to 1.0014 %.
 
 ### CPU
 
-The CI run of a3171ac above took 26 minutes on 8 cores, and `make test` took 186.6
-CPU minutes (11,148 s user and 50 s system) as `.ci/run` prints it, about 93 minutes
-on a 2-core machine. That is within the budget of 200 CPU minutes but not within
-the target of 150 that the next pieces of work (the second gain and the sixteen
-columns) need. The CI runs of the decks before the clock-path fix took 176.7 to
-190.9 CPU minutes (72b141c, 1451757, 9619091), and identical runs on this machine
-spread by about 13 %.
+The CI run of caa309b above took 25 minutes on 8 cores, and `make test` took 176.1
+CPU minutes (10,519 s user and 50 s system) as `.ci/run` prints it, about 88
+minutes on a 2-core machine. That is within the budget of 200 CPU minutes but not
+within the target of 150 that the next pieces of work (the second gain and the
+sixteen columns) need. The CI runs of the decks before the clock-path fix took 176.7
+to 190.9 CPU minutes (72b141c, 1451757, 9619091).
 
-Against the run of 72b141c the trim bench saves 8.1 minutes, the start-up bench 4.0
-and the settling bench 0.9, from the looser tolerances that the fix allows (design
-notes, "Tolerances after the clock-path fix"). The calibration decks gained a dark
-and a full-scale readout after the final read, 2.65 us and about 15 % of each run,
-for the dark level and the column gain over mismatch, so the 40 calibrations went
-from 106.3 to 124.5 minutes. The calibration and readout decks keep reltol 5e-4 with
-a 5 ns step: at reltol 1e-3, which cut the work of a calibration by 19 %, one of 30
-mismatch samples at ss_hot and one of 8 readouts still stopped, from the trim DAC's
-drain nodes, which its schematic models without their wire. The readout bench
-moved from reltol 1e-3 to 5e-4 for that reason and costs 3.8 minutes more. The
-table gives the wall minutes of each bench's runs in the a3171ac run, each one
-ngspice thread (the flow one OpenROAD thread), summed from the run folders by
-`python3 doc/run_times.py build/signoff`; it includes the planted faults' runs.
+Two CI runs on clean clones of a3171ac and 148a22e, whose calibration decks carried
+a dark and a full-scale readout after the final read, took 186.6 and 208.6 CPU
+minutes on identical decks (the 40 calibrations 124.5 and 141.6 minutes), so that
+readout was taken out of the decks again and its figures come from the campaigns
+(section "Robustness"). Identical runs on this machine spread by about 12 %.
+
+Against the run of 72b141c the trim bench saves 7.7 minutes, the start-up bench 4.2
+and the settling bench 1.2, from the looser tolerances that the fix allows (design
+notes, "Tolerances after the clock-path fix"). The calibration and readout decks
+keep reltol 5e-4 with a 5 ns step: at reltol 1e-3, which cut the work of a
+calibration by 19 %, one of 30 mismatch samples at ss_hot and one of 8 readouts still
+stopped, from the trim DAC's drain nodes, which its schematic models without their
+wire. The readout bench moved from reltol 1e-3 to 5e-4 for that reason. The table
+gives the wall minutes of each bench's runs in the caa309b run, each one ngspice thread
+(the flow one OpenROAD thread), summed from the run folders by `python3
+doc/run_times.py build/signoff`; it includes the planted faults' runs.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
 | capbank | capbank | 5 | 0.0 |
 | ota | ota_gain | 5 | 0.5 |
-| reeva | cal | 40 | 124.5 |
-| reeva | cal_step | 2 | 5.9 |
-| reeva | flow | 1 | 1.1 |
+| reeva | cal | 40 | 114.5 |
+| reeva | cal_step | 2 | 5.8 |
+| reeva | flow | 1 | 1.2 |
 | reeva | gain | 5 | 1.2 |
-| reeva | gain_swing | 5 | 1.5 |
+| reeva | gain_swing | 5 | 1.7 |
 | reeva | logic | 2 | 0.0 |
-| reeva | model | 10 | 6.1 |
-| reeva | noise | 5 | 2.5 |
-| reeva | power | 1 | 0.7 |
-| reeva | readout | 5 | 16.2 |
+| reeva | model | 10 | 6.2 |
+| reeva | noise | 5 | 2.2 |
+| reeva | power | 1 | 0.8 |
+| reeva | readout | 5 | 15.9 |
 | reeva | reset | 1 | 0.0 |
 | reeva | rules | 1 | 0.1 |
-| reeva | settle | 5 | 3.7 |
+| reeva | settle | 5 | 3.4 |
 | reeva | stab | 5 | 2.6 |
-| reeva | startup | 5 | 10.0 |
-| reeva | transfer | 2 | 0.3 |
-| reeva | trim | 14 | 8.4 |
-| all | | 119 | 185.4 |
+| reeva | startup | 5 | 9.8 |
+| reeva | transfer | 2 | 0.4 |
+| reeva | trim | 14 | 8.8 |
+| all | | 119 | 175.1 |
 
 On the clean clone of a3171ac after its CI run, `make layout` reported zero DRC
 errors and an LVS match for all five drawn cells (ota 49 devices, cmfb 20, bias 80,
