@@ -234,7 +234,8 @@ found, and a change to the column can bring a lost run back, which CI then repor
 as a failure of the row.
 
 The cause is now found and fixed in the cells (below, "Newton runaway in the clock
-path").
+path"). The tolerances named in this section are those of that time; the present
+ones are in "Tolerances after the clock-path fix".
 
 Newton runaway in the clock path
 --------------------------------
