@@ -357,7 +357,10 @@ ran through once the SR pair and its buffers carried their wire. The trim DAC ru
 from its schematic in the column benches, which has lost its wire loads to the
 layout, so its drain nodes keep only their junctions. The eight cal decks at tt of commit 8cefcdf (samples 10001 to
 10008, reltol 5e-4, 5 ns) had no evaluation beyond 100 V, and seven of them none
-beyond 10 V (largest 10.5 V).
+beyond 10 V (largest 10.5 V). Samples 1 to 8 of `make mc` on commit 236bfbb, the
+final cells at reltol 5e-4 and 5 ns (the decks of CI's offset_cal at tt, then with a
+readout after the final read), had no evaluation beyond 100 V either, and 0 to 14
+beyond 10 V (largest 11.7 V).
 
 Tried and not kept:
 
