@@ -193,6 +193,7 @@ C {lab_pin.sym} 1600 830 0 1 {name=l144 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=Cw13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 1 {name=l145 lab=del2}
 C {lab_pin.sym} 1800 830 0 1 {name=l146 lab=vssa}
+T {runb: near-minimum inverter, it only feeds MNG1's source and changes with the mode} 440 40 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=clk}
 C {ipin.sym} 0 -380 0 0 {name=p2 lab=run}
 C {opin.sym} 0 -360 0 0 {name=p3 lab=ph1}

@@ -178,6 +178,7 @@ C {sg13g2_pr/cap_cpara.sym} 1500 -1200 0 0 {name=Cw11 model=cparasitic C=2f spic
 C {lab_pin.sym} 1500 -1230 0 1 {name=l231 lab=rstbuf}
 C {lab_pin.sym} 1500 -1170 0 1 {name=l232 lab=vssa}
 T {estimated wire of the SR pair and its buffers} 1000 -1290 0 0 0.2 0.2 {}
+T {rstbuf, setbuf: inverters as M11 to M14, each feeds one SR pull-up source} 1560 -1040 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 -380 0 0 {name=p2 lab=inn}
 C {ipin.sym} 0 -360 0 0 {name=p3 lab=clk}

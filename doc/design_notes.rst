@@ -278,8 +278,10 @@ wire:
   cells will have (the phase nodes, x, xb, setb, resetb and the outputs had theirs).
 
 The non-overlap of ph1 and ph2 grew from 2.98 to 3.59 ns and the phases moved 0.5
-to 1.2 ns later (clkgen alone at tt, 30 fF on each phase, schematic), which the
-CMFB does not notice.
+to 1.2 ns later (clkgen of 6a86508 against that of 8cefcdf, each alone at tt with
+30 fF on each phase, a deck run directly in ngspice and not kept, schematic,
+2026-12-26). Of CI's rows only the start-up time moved visibly, by 0.2 us at
+ss_cold (CI run of caa309b against that of 72b141c).
 
 Each kept deck stopped before the fix and ran through after it at the same
 tolerances. "After" is the same deck with the cells of commit af3db83 in place of
