@@ -282,7 +282,11 @@ Two CI runs on clean clones of a3171ac and 148a22e, whose calibration decks carr
 a dark and a full-scale readout after the final read, took 186.6 and 208.6 CPU
 minutes on identical decks (the 40 calibrations 124.5 and 141.6 minutes), so that
 readout was taken out of the decks again and its figures come from the campaigns
-(section "Robustness"). Identical runs on this machine spread by about 12 %.
+(section "Robustness"). A last CI run on a clean clone of 0f01ba2, which changed
+only schematic text, a test-case generator and documents after caa309b, was green
+with all three configurations at SIGNOFF PASS and the same rows, in 26 minutes and
+189.1 CPU minutes (11,290 s user and 53 s system). Identical runs on this machine
+spread by about 12 %.
 
 Against the run of 72b141c the trim bench saves 7.7 minutes, the start-up bench 4.2
 and the settling bench 1.2, from the looser tolerances that the fix allows (design
